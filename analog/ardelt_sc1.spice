@@ -1,0 +1,134 @@
+.subckt ardelt_sc1 VINP VINN VREF XP XN FBP FBN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB D DB CAL RST VDD VSS
+
+* LOCAL CONTROL
+* calibration select
+XMcali CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMcalp CALB CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* VINP sampling, PH1D and not CAL
+XMsnp1 SIGB PH1D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMsnp2 SIGB CALB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMsnn1 SIGB PH1D SIGM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMsnn2 SIGM CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMsip SIG SIGB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMsin SIG SIGB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* calibration short, PH1D and CAL
+XMcnp1 SHTB PH1D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMcnp2 SHTB CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMcnn1 SHTB PH1D SHTM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMcnn2 SHTM CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMcip SHT SHTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMcin SHT SHTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* DAC select, D and PH2D
+XMdnp1 DPB PH2D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMdnp2 DPB D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMdnn1 DPB PH2D DPM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMdnn2 DPM D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMdip DP DPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMdin DP DPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* DAC select, DB and PH2D
+XMenp1 DNB PH2D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMenp2 DNB DB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMenn1 DNB PH2D DNM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMenn2 DNM DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMeip DN DNB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMein DN DNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* Reset follows PH1 so that the short opens with the early phase, ahead of PH2 and independent of the logic's delay.
+XMrnp1 RSB PH1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMrnp2 RSB RST VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMrnn1 RSB PH1 RSM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMrnn2 RSM RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMrip RS RSB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMrin RS RSB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* INPUT SAMPLING, LEFT PLATES
+* 50 kohm source sets the time constant, so these stay small for low charge injection
+XMs1n VINP SIG LSP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMs1p VINP SIGB LSP VDD sg13_lv_pmos w=1u l=0.13u
+XMk1n VINN SHT LSP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMk1p VINN SHTB LSP VDD sg13_lv_pmos w=1u l=0.13u
+XMs2n VINN PH1D LSN VSS sg13_lv_nmos w=0.5u l=0.13u
+XMs2p VINN PH1DB LSN VDD sg13_lv_pmos w=1u l=0.13u
+
+* left plates shorted in PH2D
+XMt1n LSP PH2D LSN VSS sg13_lv_nmos w=0.5u l=0.13u
+XMt1p LSP PH2DB LSN VDD sg13_lv_pmos w=1u l=0.13u
+
+* DAC LEFT PLATES
+* shorted in PH1D, charge sharing leaves VREF/2
+XMu1n LRP PH1D LRN VSS sg13_lv_nmos w=0.5u l=0.13u
+XMu1p LRP PH1DB LRN VDD sg13_lv_pmos w=1u l=0.13u
+
+* D = 1 puts the VINP-side plate at VREF
+XMr1n LRP DP VREF VSS sg13_lv_nmos w=0.5u l=0.13u
+XMr1p LRP DPB VREF VDD sg13_lv_pmos w=1u l=0.13u
+XMg1n LRN DP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMr2n LRN DN VREF VSS sg13_lv_nmos w=0.5u l=0.13u
+XMr2p LRN DNB VREF VDD sg13_lv_pmos w=1u l=0.13u
+XMg2n LRP DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* RIGHT PLATES
+XMv1n RPP PH1 VREF VSS sg13_lv_nmos w=0.5u l=0.13u
+XMv1p RPP PH1B VREF VDD sg13_lv_pmos w=1u l=0.13u
+XMv2n RPN PH1 VREF VSS sg13_lv_nmos w=0.5u l=0.13u
+XMv2p RPN PH1B VREF VDD sg13_lv_pmos w=1u l=0.13u
+
+* wide: their resistance with 500 fF is a pole inside the first OTA's loop
+XMx1n RPP PH2 XP VSS sg13_lv_nmos w=2u l=0.13u
+XMx1p RPP PH2B XP VDD sg13_lv_pmos w=4u l=0.13u
+XMx2n RPN PH2 XN VSS sg13_lv_nmos w=2u l=0.13u
+XMx2p RPN PH2B XN VDD sg13_lv_pmos w=4u l=0.13u
+
+* INTEGRATOR RESET
+XMz1n XP RS FBP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMz1p XP RSB FBP VDD sg13_lv_pmos w=1u l=0.13u
+XMz2n XN RS FBN VSS sg13_lv_nmos w=0.5u l=0.13u
+XMz2p XN RSB FBN VDD sg13_lv_pmos w=1u l=0.13u
+
+* CAPACITORS
+* Units of 125 fF (9.08 um square), bottom plate (MINUS) on the driven side.
+* Cs1 = 2 units
+XCs1a RPP LSP cap_cmim w=9.08u l=9.08u
+XCs1b RPP LSP cap_cmim w=9.08u l=9.08u
+XCs2a RPN LSN cap_cmim w=9.08u l=9.08u
+XCs2b RPN LSN cap_cmim w=9.08u l=9.08u
+
+* Cr1 = 2 units
+XCr1a RPP LRP cap_cmim w=9.08u l=9.08u
+XCr1b RPP LRP cap_cmim w=9.08u l=9.08u
+XCr2a RPN LRN cap_cmim w=9.08u l=9.08u
+XCr2b RPN LRN cap_cmim w=9.08u l=9.08u
+
+* Ci1 = 6 units
+XCi1a XP FBP cap_cmim w=9.08u l=9.08u
+XCi1b XP FBP cap_cmim w=9.08u l=9.08u
+XCi1c XP FBP cap_cmim w=9.08u l=9.08u
+XCi1d XP FBP cap_cmim w=9.08u l=9.08u
+XCi1e XP FBP cap_cmim w=9.08u l=9.08u
+XCi1f XP FBP cap_cmim w=9.08u l=9.08u
+XCi2a XN FBN cap_cmim w=9.08u l=9.08u
+XCi2b XN FBN cap_cmim w=9.08u l=9.08u
+XCi2c XN FBN cap_cmim w=9.08u l=9.08u
+XCi2d XN FBN cap_cmim w=9.08u l=9.08u
+XCi2e XN FBN cap_cmim w=9.08u l=9.08u
+XCi2f XN FBN cap_cmim w=9.08u l=9.08u
+
+* WIRE LOADS
+* Estimates until extraction: bottom plates 4 % of their capacitor, routed nets 2 fF, summing nodes 5 fF.
+Cwlsp LSP VSS 10f
+Cwlsn LSN VSS 10f
+Cwlrp LRP VSS 10f
+Cwlrn LRN VSS 10f
+Cwfbp FBP VSS 30f
+Cwfbn FBN VSS 30f
+Cwrpp RPP VSS 4f
+Cwrpn RPN VSS 4f
+Cwxp XP VSS 5f
+Cwxn XN VSS 5f
+Cwinp VINP VSS 2f
+Cwinn VINN VSS 2f
+.ends ardelt_sc1

@@ -1,0 +1,25 @@
+// One input and one output vector around the logic, for ngspice's d_cosim.
+`timescale 1ns / 1ps
+module ardelt_cosim (
+    input  logic [2:0] inputs,     // {ckl, bias_ok, d}
+    output logic [18:0] outputs    // {rst, cal, ready, code}
+);
+
+    logic rst;
+    logic cal;
+    logic ready;
+    logic signed [15:0] code;
+
+    ardelt_logic logic_core (
+        .ckl(inputs[2]),
+        .bias_ok(inputs[1]),
+        .d(inputs[0]),
+        .rst(rst),
+        .cal(cal),
+        .ready(ready),
+        .code(code)
+    );
+
+    assign outputs = {rst, cal, ready, code};
+
+endmodule

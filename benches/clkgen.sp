@@ -16,8 +16,9 @@ Xclkbuf clk clkdrv vdd 0 sg13g2_inv_1
 Xdut clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe ckl vdd 0 ardelt_clkgen
 
 * REAL LOADS
-Xload1 vip vin vref xp1 xn1 xp1 xn1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 0 vdd 0 ardelt_sc1
-Xload2 vip vin vref xp2 xn2 xp2 xn2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 vdd 0 ardelt_sc2
+* summing nodes held at VREF, as the OTAs hold them
+Xload1 vip vin vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 0 vdd 0 ardelt_sc1
+Xload2 vip vin vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 vdd 0 ardelt_sc2
 Vinp vip 0 0.6
 Vinn vin 0 0.6
 Vd d 0 {vdd}

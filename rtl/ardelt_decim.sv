@@ -1,4 +1,5 @@
 // Cascade of two counters, calibration register and output code.
+`timescale 1ns / 1ps
 module ardelt_decim #(
     parameter int CYCLES = 128
 ) (

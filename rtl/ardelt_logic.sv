@@ -1,4 +1,5 @@
 // Sequencer and decimator of the Ardelt converter.
+`timescale 1ns / 1ps
 module ardelt_logic (
     input  logic ckl,
     input  logic bias_ok,

@@ -1,4 +1,5 @@
 // Power-up wait, calibration frame and conversion frames, clocked by CKL.
+`timescale 1ns / 1ps
 module ardelt_seq #(
     parameter int WAIT_CYCLES = 16,
     parameter int CYCLES = 128

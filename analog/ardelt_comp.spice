@@ -1,0 +1,79 @@
+.subckt ardelt_comp INP INN STROBE RST D DB VDD VSS
+
+* INPUT CAPACITORS
+* Without them the input pair's drain swing, through its gate-drain overlap, moves
+* a resistive source's output by tens of mV during regeneration and flips
+* decisions below about 200 uV; 37 fF makes that coupling ten times weaker.
+XCinp INP VSS cap_cmim w=5u l=5u
+XCinn INN VSS cap_cmim w=5u l=5u
+
+* STRONGARM
+* INP above INN pulls XP and then YP low first; YP low with YN high means D = 1.
+* triode switch, so the input pair sets the current
+XMtail T STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u
+* long enough for a few mV of offset, small enough for little kickback
+XMinp XP INP T VSS sg13_lv_nmos w=2u l=0.5u
+XMinn XN INN T VSS sg13_lv_nmos w=2u l=0.5u
+* regeneration pair, minimum length for speed
+XMlnp YP YN XP VSS sg13_lv_nmos w=1u l=0.13u
+XMlnn YN YP XN VSS sg13_lv_nmos w=1u l=0.13u
+XMlpp YP YN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMlpn YN YP VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* precharge of all four nodes, so no decision leaves memory
+XMrxp XP STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMrxn XN STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMryp YP STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMryn YN STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* EXCLUSIVE SET AND RESET
+* Set only when YP is low and YN high, reset only for the reverse, so a StrongARM
+* that pulls both outputs down together, or is still regenerating, changes nothing.
+* The inverters switch high (strong PMOS) and the NOR gates low (series PMOS), so
+* outputs falling together disable the gate before either output looks low.
+XMbpn YPB YP VSS VSS sg13_lv_nmos w=0.3u l=0.26u
+XMbpp YPB YP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMbnn YNB YN VSS VSS sg13_lv_nmos w=0.3u l=0.26u
+XMbnp YNB YN VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* S = NOR(YP, YNB, RST), the twin of R so that YP and YN see equal loads
+XMsn1 S YP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMsn2 S YNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMsn3 S RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMsp3 SM2 RST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMsp1 SM1 YNB SM2 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMsp2 S YP SM1 VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* R = NOR(YN, YPB, RST)
+XMrn1 R YN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrn2 R YPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrn3 R RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrp3 RM2 RST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMrp1 RM1 YPB RM2 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMrp2 R YN RM1 VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* NOR LATCH
+* An output rises only once the other is low, so D and DB never overlap high.
+* D = NOR(R, DB)
+XMdn1 D R VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMdn2 D DB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMdp1 DM R VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMdp2 D DB DM VDD sg13_lv_pmos w=1u l=0.13u
+
+* DB = NOR(S, RST, D), so RST holds D = 1
+XMen1 DB S VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMen2 DB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMen3 DB D VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMep1 EM1 S VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMep2 EM2 RST EM1 VDD sg13_lv_pmos w=1u l=0.13u
+XMep3 DB D EM2 VDD sg13_lv_pmos w=1u l=0.13u
+
+* WIRE LOADS
+* Estimates until extraction: internal nets 1 fF, outputs run to both integrators.
+Cwxp XP VSS 1f
+Cwxn XN VSS 1f
+Cwyp YP VSS 1f
+Cwyn YN VSS 1f
+Cwd D VSS 5f
+Cwdb DB VSS 5f
+.ends ardelt_comp

@@ -1,0 +1,67 @@
+.subckt ardelt_ota1 INP INN OUTP OUTN VCM IB CMS CMC PH1 PH1B PH2 PH2B VDD VSS
+
+* BIAS
+* PMOS mirror unit 1u/2u at 50 nA, NMOS unit 1u/8u at 25 nA; ratios by finger count only
+XMbias IB IB VDD VDD sg13_lv_pmos w=4u l=2u ng=4
+XMbiasn BIASN IB VDD VDD sg13_lv_pmos w=1u l=2u
+XMbiasd BIASN BIASN VSS VSS sg13_lv_nmos w=2u l=8u ng=2
+
+* INPUT PAIR
+* 400 nA tail; wide pair in weak inversion for gm/I and flicker area, well tied to its source for headroom at ss
+XMtail TAIL IB VDD VDD sg13_lv_pmos w=8u l=2u ng=8
+XMinp FIRSTP INP TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4
+XMinn FIRSTN INN TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4
+
+* COMMON-MODE PAIR
+* 100 nA tail; CMC above VCM steers current away from the first-stage outputs
+XMcmtail CMTAIL IB VDD VDD sg13_lv_pmos w=2u l=2u ng=2
+XMcmc VSS CMC CMTAIL CMTAIL sg13_lv_pmos w=5u l=1u
+XMcmp FIRSTP VCM CMTAIL CMTAIL sg13_lv_pmos w=2.5u l=1u
+XMcmn FIRSTN VCM CMTAIL CMTAIL sg13_lv_pmos w=2.5u l=1u
+
+* FIRST-STAGE LOADS
+* 225 nA each (4.5 times the diode), long for output resistance and matching
+XMloadp FIRSTP BIASN VSS VSS sg13_lv_nmos w=9u l=8u ng=9
+XMloadn FIRSTN BIASN VSS VSS sg13_lv_nmos w=9u l=8u ng=9
+
+* SECOND STAGES
+* 350 nA each; the NMOS cascode on VCM lifts the output resistance past the kit's low NMOS gds
+XMsrcp OUTP IB VDD VDD sg13_lv_pmos w=7u l=2u ng=7
+XMsrcn OUTN IB VDD VDD sg13_lv_pmos w=7u l=2u ng=7
+XMcasp OUTP VCM CASP VSS sg13_lv_nmos w=4u l=0.5u
+XMcasn OUTN VCM CASN VSS sg13_lv_nmos w=4u l=0.5u
+XMdrvp CASP FIRSTP VSS VSS sg13_lv_nmos w=2u l=1u
+XMdrvn CASN FIRSTN VSS VSS sg13_lv_nmos w=2u l=1u
+
+* COMPENSATION
+* 400 fF Miller capacitors; 150 kohm puts the zero in the left half plane
+XCcp OUTP ZEROP cap_cmim w=16.33u l=16.33u
+XCcn OUTN ZERON cap_cmim w=16.33u l=16.33u
+XRzp ZEROP FIRSTP VSS rppd w=0.5u l=48u b=5
+XRzn ZERON FIRSTN VSS rppd w=0.5u l=48u b=5
+
+* COMMON-MODE SENSE
+* 40 fF sense capacitors hold the output common mode on CMS
+XCsp OUTP CMS cap_cmim w=5.16u l=5.16u
+XCsn OUTN CMS cap_cmim w=5.16u l=5.16u
+
+* 20 fF flying capacitors, emptied to VCM in PH2 and shared with the sense capacitors in PH1
+XCfp FLYOUTP FLYSENSEP cap_cmim w=3.65u l=3.65u
+XCfn FLYOUTN FLYSENSEN cap_cmim w=3.65u l=3.65u
+XMsop OUTP PH1 FLYOUTP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMsopb OUTP PH1B FLYOUTP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMsspn CMS PH1 FLYSENSEP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMsspb CMS PH1B FLYSENSEP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMson OUTN PH1 FLYOUTN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMsonb OUTN PH1B FLYOUTN VDD sg13_lv_pmos w=0.6u l=0.13u
+XMssnn CMS PH1 FLYSENSEN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMssnb CMS PH1B FLYSENSEN VDD sg13_lv_pmos w=0.6u l=0.13u
+XMrop VCM PH2 FLYOUTP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMropb VCM PH2B FLYOUTP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMrsp VCM PH2 FLYSENSEP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMrspb VCM PH2B FLYSENSEP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMron VCM PH2 FLYOUTN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMronb VCM PH2B FLYOUTN VDD sg13_lv_pmos w=0.6u l=0.13u
+XMrsn VCM PH2 FLYSENSEN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMrsnb VCM PH2B FLYSENSEN VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends ardelt_ota1

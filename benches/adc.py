@@ -1,0 +1,161 @@
+import os
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ardelt import conversion, spice  # noqa: E402
+
+PERIOD = 7.8125e-6
+RAMP = 100e-6
+STOP = 4.45e-3
+STEP = 10e-9
+MAXSTEP = 40e-9
+INPUTS = [0.0, 0.4, -0.4]
+CALIBRATION_INPUT = 0.4
+TOLERANCE = 0.05
+CODE_NODES = [f"code_{bit}" for bit in range(conversion.CODE_BITS)]
+LOGIC_NODES = ["xadc.ckl_digital", "xadc.d_digital", "xadc.rst_digital", "xadc.cal_digital", "ready"]
+
+DECK = """ardelt whole converter: supply ramp, calibration at +0.4 V, conversions at 0, +0.4 and -0.4 V
+.include {header}
+.include {stdcells}
+.include {netlist}
+.include {root}/analog/ardelt_integ1.spice
+.include {root}/analog/ardelt.spice
+
+* SUPPLY AND REFERENCE
+Vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})
+* reference buffer of 1 kohm output resistance, rising with the supply
+Vreference vref_source 0 pwl(0 0 {ramp} {{vref}})
+Rreference vref_source vref 1k
+
+* CLOCK THROUGH A KIT INVERTER
+Vclock clock_source 0 pulse({{vdd}} 0 0 2n 2n {half} {period})
+Rclock clock_source clock_drive 1k
+Xclockdriver clk clock_drive vdd 0 sg13g2_inv_1
+
+* INPUT SEQUENCE
+* +0.4 V from the ramp to the end of calibration, so that a short that leaks VINP shows in every code;
+* then 0, +0.4 and -0.4 V, one a frame, counted by reset clocks after calibration.
+Bcalibrated 0 calibrated I = v(xadc.cal) > 0.5*v(vdd) ? 1 : 0
+Ccalibrated calibrated 0 1
+Bframes 0 frames I = (v(calibrated) > 1u && v(xadc.cal) < 0.5*v(vdd) && v(xadc.rst) > 0.5*v(vdd)) ? {rate} : 0
+Cframes frames 0 1
+Bdifference difference 0 V = v(calibrated) < 1u || v(xadc.cal) > 0.5*v(vdd) ? {calibration} : (v(frames) < 1.1 ? {first} : (v(frames) < 2.1 ? {second} : {third}))
+Bpositive positive_source 0 V = 0.6 + v(difference)/2
+Bnegative negative_source 0 V = 0.6 - v(difference)/2
+Rpositive positive_source vinp 50k
+Rnegative negative_source vinn 50k
+
+* CONVERTER
+Xadc vinp vinn vref clk ready {codes} vdd 0 ardelt
+
+* READY MONITOR
+Aready [ready] [ready_monitor] ready_bridge
+.model ready_bridge dac_bridge(out_low=0 out_high=1)
+
+.option method=gear reltol=1e-4
+.tran {step} {stop} 0 {maxstep}
+
+.control
+save v(vdd) i(Vsupply) v(ready_monitor) v(vinp) v(vinn)
+run
+meas tran ready2 when v(ready_monitor)=0.5 rise=2
+meas tran ready3 when v(ready_monitor)=0.5 rise=3
+let supply_power = -v(vdd)*i(Vsupply)
+meas tran frame_energy integ supply_power from=$&ready2 to=$&ready3
+echo "ready2_s = $&ready2"
+echo "ready3_s = $&ready3"
+echo "frame_energy_j = $&frame_energy"
+eprint {logic} {codes}
+.endc
+.end
+"""
+
+
+def write_deck(environment, folder):
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    deck = DECK.format(
+        header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
+        stdcells=stdcells, root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
+        rate=1 / PERIOD, calibration=CALIBRATION_INPUT, first=INPUTS[0], second=INPUTS[1],
+        third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
+        step=STEP, stop=STOP, maxstep=MAXSTEP)
+    path = Path(folder) / "adc.sp"
+    path.write_text(deck)
+    return path
+
+
+# FRAMES
+
+def frame_bits(changes, start):
+    """The 128 decisions that the logic samples on the CKL edges after start."""
+    edges = spice.rising_edges(changes["xadc.ckl_digital"])
+    following = edges[edges > start + PERIOD / 4][:conversion.CYCLES]
+    if len(following) < conversion.CYCLES:
+        raise spice.SimulationError("the run ends inside a frame")
+    return [spice.level_at(changes["xadc.d_digital"], edge - 1e-12) for edge in following]
+
+
+def measure(log, vref):
+    changes = spice.parse_eprint(log, LOGIC_NODES + CODE_NODES)
+    figures = spice.parse_figures(log)
+
+    calibration_start = spice.rising_edges(changes["xadc.cal_digital"])
+    if len(calibration_start) != 1:
+        raise spice.SimulationError("the calibration frame did not start exactly once")
+    calibration_code = conversion.signed_code(frame_bits(changes, calibration_start[0]))
+
+    frame_starts = spice.rising_edges(changes["xadc.rst_digital"])
+    frame_starts = frame_starts[frame_starts > calibration_start[0]]
+    ready_times = spice.rising_edges(changes["ready"])[:len(INPUTS)]
+
+    codes = []
+    mismatches = 0
+    for ready, start in zip(ready_times, frame_starts):
+        levels = [spice.level_at(changes[node], ready + PERIOD / 4) for node in CODE_NODES]
+        code = conversion.code_from_bits(levels)
+        codes.append(code)
+        expected = conversion.signed_code(frame_bits(changes, start)) - calibration_code
+        mismatches += int(code != expected)
+
+    measured = [conversion.code_volts(code, vref) for code in codes]
+    applied = INPUTS[:len(codes)]
+    results = {
+        "conversions_ok": conversion.conversions_within(measured, applied, TOLERANCE) if codes else 0,
+        "decimator_mismatches": mismatches,
+        "raw_offset_mv": 1e3 * conversion.code_volts(calibration_code, vref),
+    }
+    if codes:
+        results["first_code_ms"] = 1e3 * ready_times[0]
+        results["offset_mv"] = 1e3 * abs(measured[0])
+    for name, code in zip(["code_zero", "code_plus", "code_minus"], codes):
+        results[name] = code
+    if len(codes) == len(INPUTS):
+        results["transfer_error_mv"] = 1e3 * conversion.worst_error(measured, applied)
+    if {"ready2_s", "ready3_s", "frame_energy_j"} <= figures.keys():
+        power = conversion.average_power(0, figures["frame_energy_j"], figures["ready2_s"], figures["ready3_s"])
+        results["power_uw"] = 1e6 * power
+    return results
+
+
+def main():
+    environment = spice.signoff_environment()
+    folder = Path(environment["SIGNOFF_DIR"])
+    vvp = ROOT / "build" / "ardelt_cosim.vvp"
+    if not vvp.exists():
+        raise spice.SimulationError(f"{vvp} is missing, run make first")
+    shutil.copy(vvp, folder / vvp.name)
+    spice.write_spiceinit(folder)
+    deck = write_deck(environment, folder)
+    log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 1680)))
+    results = measure(log, float(os.environ.get("SIGNOFF_VREF", 0.5)))
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -17,8 +17,8 @@ XMinn XN INN T VSS sg13_lv_nmos w=2u l=0.5u
 * regeneration pair, minimum length for speed
 XMlnp YP YN XP VSS sg13_lv_nmos w=1u l=0.13u
 XMlnn YN YP XN VSS sg13_lv_nmos w=1u l=0.13u
-XMlpp YP YN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMlpn YN YP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMlpp YP YN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMlpn YN YP VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * precharge of all four nodes, so no decision leaves memory
 XMrxp XP STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -27,30 +27,34 @@ XMryp YP STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMryn YN STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * EXCLUSIVE SET AND RESET
-* Set only when YP is low and YN high, reset only for the reverse, so a StrongARM
-* that pulls both outputs down together, or is still regenerating, changes nothing.
-* The inverters switch high (strong PMOS) and the NOR gates low (series PMOS), so
-* outputs falling together disable the gate before either output looks low.
-XMbpn YPB YP VSS VSS sg13_lv_nmos w=0.3u l=0.26u
-XMbpp YPB YP VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMbnn YNB YN VSS VSS sg13_lv_nmos w=0.3u l=0.26u
-XMbnp YNB YN VDD VDD sg13_lv_pmos w=1u l=0.13u
+* Set only when YP is low and YN high, reset only for the reverse, so outputs that
+* fall together, or a StrongARM still regenerating, change nothing.
+* Every threshold here lies below the outputs' balanced level (0.54 V at ss, 0.62 V
+* at tt, 0.74 V at ff): a gate switching at that level kicks its input through its
+* gate-drain overlap and turns a 10 uV decision round. The NOR gates switch lower
+* than the inverters, so outputs falling together can never raise S or R.
+* weak long PMOS puts the threshold near the NMOS threshold
+XMbpn YPB YP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMbpp YPB YP VDD VDD sg13_lv_pmos w=0.15u l=3u
+XMbnn YNB YN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMbnp YNB YN VDD VDD sg13_lv_pmos w=0.15u l=3u
 
 * S = NOR(YP, YNB, RST), the twin of R so that YP and YN see equal loads
+* three weak PMOS in series switch lower than the inverters
 XMsn1 S YP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMsn2 S YNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMsn3 S RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMsp3 SM2 RST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMsp1 SM1 YNB SM2 VDD sg13_lv_pmos w=0.5u l=0.13u
-XMsp2 S YP SM1 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMsp3 SM2 RST VDD VDD sg13_lv_pmos w=0.15u l=2u
+XMsp1 SM1 YNB SM2 VDD sg13_lv_pmos w=0.15u l=2u
+XMsp2 S YP SM1 VDD sg13_lv_pmos w=0.15u l=2u
 
 * R = NOR(YN, YPB, RST)
 XMrn1 R YN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMrn2 R YPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMrn3 R RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMrp3 RM2 RST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMrp1 RM1 YPB RM2 VDD sg13_lv_pmos w=0.5u l=0.13u
-XMrp2 R YN RM1 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMrp3 RM2 RST VDD VDD sg13_lv_pmos w=0.15u l=2u
+XMrp1 RM1 YPB RM2 VDD sg13_lv_pmos w=0.15u l=2u
+XMrp2 R YN RM1 VDD sg13_lv_pmos w=0.15u l=2u
 
 * NOR LATCH
 * An output rises only once the other is low, so D and DB never overlap high.

@@ -107,15 +107,49 @@ def write_spiceinit(folder):
 
 
 def run_ngspice(deck, folder, timeout):
+    """Runs a deck and returns its standard output; progress and messages go to a .err file."""
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
+    messages = folder / (Path(deck).stem + ".err")
+    with open(log, "w") as out, open(messages, "w") as err:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+                                stderr=err, timeout=timeout)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+    everything = text + messages.read_text(errors="replace")
     for marker in ("simulation(s) aborted", "Timestep too small", "could not be simulated"):
-        if marker in text:
+        if marker in everything:
             raise SimulationError(f"ngspice reported '{marker}', see {log}")
     return text
+
+
+# ASCII RAW FILES
+
+def parse_ascii_raw(text):
+    """Real vectors of the first plot of an ngspice ASCII raw file, as {name: array}.
+
+    A name that recurs keeps every copy, the later ones as NAME#2, NAME#3 and so on.
+    """
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError("not an ngspice ASCII raw file")
+
+    names = []
+    for line in lines[start:start + count]:
+        name = line.split()[1]
+        copies = sum(1 for known in names if known.split("#")[0] == name)
+        names.append(name if copies == 0 else f"{name}#{copies + 1}")
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1):
+        raise SimulationError(f"raw file holds {len(numbers)} fields, {points * (count + 1)} expected")
+    try:
+        table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise SimulationError("garbled value in the raw file")
+    return {name: table[:, index] for index, name in enumerate(names)}

@@ -10,7 +10,7 @@ from ardelt import conversion, spice  # noqa: E402
 
 PERIOD = 7.8125e-6
 RAMP = 100e-6
-STOP = 4.45e-3
+STOP = float(os.environ.get("ARDELT_STOP", 4.45e-3))
 STEP = 10e-9
 MAXSTEP = 40e-9
 INPUTS = [0.0, 0.4, -0.4]
@@ -40,11 +40,13 @@ Xclockdriver clk clock_drive vdd 0 sg13g2_inv_1
 * INPUT SEQUENCE
 * +0.4 V from the ramp to the end of calibration, so that a short that leaks VINP shows in every code;
 * then 0, +0.4 and -0.4 V, one a frame, counted by reset clocks after calibration.
-Bcalibrated 0 calibrated I = v(xadc.cal) > 0.5*v(vdd) ? 1 : 0
+Bcalibrated 0 calibrated I = v(xadc.cal) > 0.5 ? 1 : 0
 Ccalibrated calibrated 0 1
-Bframes 0 frames I = (v(calibrated) > 1u && v(xadc.cal) < 0.5*v(vdd) && v(xadc.rst) > 0.5*v(vdd)) ? {rate} : 0
+Rcalibrated calibrated 0 1T
+Bframes 0 frames I = (v(calibrated) > 1u && v(xadc.cal) < 0.5 && v(xadc.rst) > 0.5) ? {rate} : 0
 Cframes frames 0 1
-Bdifference difference 0 V = v(calibrated) < 1u || v(xadc.cal) > 0.5*v(vdd) ? {calibration} : (v(frames) < 1.1 ? {first} : (v(frames) < 2.1 ? {second} : {third}))
+Rframes frames 0 1T
+Bdifference difference 0 V = v(calibrated) < 1u || v(xadc.cal) > 0.5 ? {calibration} : (v(frames) < 1.1 ? {first} : (v(frames) < 2.1 ? {second} : {third}))
 Bpositive positive_source 0 V = 0.6 + v(difference)/2
 Bnegative negative_source 0 V = 0.6 - v(difference)/2
 Rpositive positive_source vinp 50k
@@ -57,12 +59,18 @@ Xadc vinp vinn vref clk ready {codes} vdd 0 ardelt
 Aready [ready] [ready_monitor] ready_bridge
 .model ready_bridge dac_bridge(out_low=0 out_high=1)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .tran {step} {stop} 0 {maxstep}
 
 .control
+* XSPICE devices would otherwise force trtol to 1 for the whole circuit
+set xtrtol=7
 save v(vdd) i(Vsupply) v(ready_monitor) v(vinp) v(vinn)
 run
+* a failed meas keeps these values, which the script takes for missing
+let ready2 = -1
+let ready3 = -1
+let frame_energy = 0
 meas tran ready2 when v(ready_monitor)=0.5 rise=2
 meas tran ready3 when v(ready_monitor)=0.5 rise=3
 let supply_power = -v(vdd)*i(Vsupply)
@@ -136,7 +144,7 @@ def measure(log, vref):
         results[name] = code
     if len(codes) == len(INPUTS):
         results["transfer_error_mv"] = 1e3 * conversion.worst_error(measured, applied)
-    if {"ready2_s", "ready3_s", "frame_energy_j"} <= figures.keys():
+    if figures.get("ready2_s", -1) > 0 and figures.get("ready3_s", -1) > 0:
         power = conversion.average_power(0, figures["frame_energy_j"], figures["ready2_s"], figures["ready3_s"])
         results["power_uw"] = 1e6 * power
     return results

@@ -28,14 +28,14 @@ Xrstbuf rst rstdrv vdd 0 sg13g2_buf_1
 * +1 mV, -1 mV, -0.4 V, -1 mV, -1 mV.
 .param c0=-0.4 c1=-1m c2=1m c3=-1m c4=1m c5=-1m c6=0.4 c7=-0.4 c8=1m c9=-1m c10=-0.4 c11=-1m c12=-1m
 .param t0=2.5u per=7.8125u tr=20n
-.func at(k) {t0+k*per}
+.func change(k) {t0+k*per}
 Vdiff diff 0 pwl(0 {c0}
-+ {at(1)} {c0} {at(1)+tr} {c1} {at(2)} {c1} {at(2)+tr} {c2}
-+ {at(3)} {c2} {at(3)+tr} {c3} {at(4)} {c3} {at(4)+tr} {c4}
-+ {at(5)} {c4} {at(5)+tr} {c5} {at(6)} {c5} {at(6)+tr} {c6}
-+ {at(7)} {c6} {at(7)+tr} {c7} {at(8)} {c7} {at(8)+tr} {c8}
-+ {at(9)} {c8} {at(9)+tr} {c9} {at(10)} {c9} {at(10)+tr} {c10}
-+ {at(11)} {c10} {at(11)+tr} {c11} {at(12)} {c11} {at(12)+tr} {c12})
++ {change(1)} {c0} {change(1)+tr} {c1} {change(2)} {c1} {change(2)+tr} {c2}
++ {change(3)} {c2} {change(3)+tr} {c3} {change(4)} {c3} {change(4)+tr} {c4}
++ {change(5)} {c4} {change(5)+tr} {c5} {change(6)} {c5} {change(6)+tr} {c6}
++ {change(7)} {c6} {change(7)+tr} {c7} {change(8)} {c7} {change(8)+tr} {c8}
++ {change(9)} {c8} {change(9)+tr} {c9} {change(10)} {c9} {change(10)+tr} {c10}
++ {change(11)} {c10} {change(11)+tr} {c11} {change(12)} {c11} {change(12)+tr} {c12})
 Binp insrcp 0 v = {vref} + 0.5*v(diff)
 Binn insrcn 0 v = {vref} - 0.5*v(diff)
 * the second OTA's output resistance, as the brief gives it

@@ -47,8 +47,8 @@ Ibrkc 0 cmc dc 0 ac 0
 * 1 Gohm rather than 1 Tohm: gate leakage of the pairs would otherwise set these nodes
 Rsensep outp cms 1G
 Rsensen outn cms 1G
-Rsump xdut.xp vref 1G
-Rsumn xdut.xn vref 1G
+Rsump fbp xdut.xp 1G
+Rsumn fbn xdut.xn 1G
 
 .control
 op
@@ -80,6 +80,9 @@ while k lt 3
   alter vph2 dc = lev2[k]*$vhigh
   alter vph2b dc = (1-lev2[k])*$vhigh
   alter vrst dc = levr[k]*$vhigh
+  op
+  let cmout[k] = 0.5*(v(outp)+v(outn))
+  destroy all
 
   * voltage injection
   alter @vbrkp[acmag] = 0.5
@@ -94,7 +97,6 @@ while k lt 3
   let tvc = -v(cms)/v(cmc)
   let ol = mag((v(outp)-v(outn))/(v(xdut.xn)-v(xdut.xp)))
   let gain[k] = db(ol[0])
-  let cmout[k] = 0.5*(real(v(outp)[0])+real(v(outn)[0]))
 
   * current injection
   alter @vbrkp[acmag] = 0
@@ -112,6 +114,9 @@ while k lt 3
   let tcm = mag(tc)
   let tdp = cph(td)*180/pi
   let tcp = cph(tc)*180/pi
+  * phase starts at 0 for negative feedback; remove whole turns left by the unwrapping
+  let tdp = tdp-360*floor((tdp[0]+180)/360)
+  let tcp = tcp-360*floor((tcp[0]+180)/360)
   meas ac fd when tdm=1 fall=1
   meas ac pd find tdp at=$&fd
   meas ac fc when tcm=1 fall=1

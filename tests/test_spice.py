@@ -58,3 +58,36 @@ def test_parse_figures():
 def test_garbled_figure_fails():
     with pytest.raises(spice.SimulationError):
         spice.parse_figures("ready2_s = \n")
+
+
+RAW = """Title: probe
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	onoise_a	voltage-density
+	2	onoise_a	voltage-density
+Values:
+ 0	1.0
+	2e-6
+	3e-6
+
+ 1	10.0
+	4e-6
+	5e-6
+"""
+
+
+def test_parse_ascii_raw():
+    vectors = spice.parse_ascii_raw(RAW)
+    assert list(vectors["frequency"]) == [1.0, 10.0]
+    assert list(vectors["onoise_a"]) == [2e-6, 4e-6]
+    assert list(vectors["onoise_a#2"]) == [3e-6, 5e-6]
+
+
+@pytest.mark.parametrize("text", [RAW.replace("\t5e-6\n", ""), RAW.replace("4e-6", "x"), "Title: probe\n"])
+def test_bad_raw_fails(text):
+    with pytest.raises(spice.SimulationError):
+        spice.parse_ascii_raw(text)

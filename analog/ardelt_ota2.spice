@@ -1,0 +1,71 @@
+.subckt ardelt_ota2 INP INN OUTP OUTN VCM IB CMS CMC PH1 PH1B PH2 PH2B VDD VSS
+
+* BIAS
+* OTA1 halved at the same current densities: PMOS unit 1u/2u at 25 nA, NMOS unit 1u/8u at 12.5 nA
+XMbias IB IB VDD VDD sg13_lv_pmos w=4u l=2u ng=4
+
+* INPUT PAIR
+* 225 nA tail; well tied to its source for headroom at ss
+XMtail TAIL IB VDD VDD sg13_lv_pmos w=9u l=2u ng=9
+XMinp FIRSTP INP TAIL TAIL sg13_lv_pmos w=10u l=1u ng=8
+XMinn FIRSTN INN TAIL TAIL sg13_lv_pmos w=10u l=1u ng=8
+
+* LOAD BIAS
+* A replica of the pair feeds the load diode, so the loads follow the pair current (see OTA1).
+XMrepp BIASN INP TAIL TAIL sg13_lv_pmos w=1.25u l=1u
+XMrepn BIASN INN TAIL TAIL sg13_lv_pmos w=1.25u l=1u
+XMbiasd BIASN BIASN VSS VSS sg13_lv_nmos w=2u l=8u ng=2
+
+* COMMON-MODE PAIR
+* 75 nA tail; CMC above VCM steers current away from the first-stage outputs
+XMcmtail CMTAIL IB VDD VDD sg13_lv_pmos w=3u l=2u ng=3
+XMcmc VSS CMC CMTAIL CMTAIL sg13_lv_pmos w=2.5u l=1u ng=2
+XMcmp FIRSTP VCM CMTAIL CMTAIL sg13_lv_pmos w=1.25u l=1u
+XMcmn FIRSTN VCM CMTAIL CMTAIL sg13_lv_pmos w=1.25u l=1u
+
+* FIRST-STAGE LOADS
+* 112.5 nA each (4.5 times the diode, as in OTA1)
+XMloadp FIRSTP BIASN VSS VSS sg13_lv_nmos w=9u l=8u ng=9
+XMloadn FIRSTN BIASN VSS VSS sg13_lv_nmos w=9u l=8u ng=9
+
+* SECOND STAGES
+* 150 nA each; the NMOS cascode on VCM lifts the output resistance past the kit's low NMOS gds
+XMsrcp OUTP IB VDD VDD sg13_lv_pmos w=6u l=2u ng=6
+XMsrcn OUTN IB VDD VDD sg13_lv_pmos w=6u l=2u ng=6
+XMcasp OUTP VCM CASP VSS sg13_lv_nmos w=2u l=0.5u
+XMcasn OUTN VCM CASN VSS sg13_lv_nmos w=2u l=0.5u
+XMdrvp CASP FIRSTP VSS VSS sg13_lv_nmos w=1u l=1u
+XMdrvn CASN FIRSTN VSS VSS sg13_lv_nmos w=1u l=1u
+
+* COMPENSATION
+* 180 fF Miller capacitors; 500 kohm (about 2.5/gm of the second stage) puts the zero in the left half plane
+XCcp OUTP ZEROP cap_cmim w=10.95u l=10.95u
+XCcn OUTN ZERON cap_cmim w=10.95u l=10.95u
+XRzp ZEROP FIRSTP VSS rppd w=0.5u l=80u b=11
+XRzn ZERON FIRSTN VSS rppd w=0.5u l=80u b=11
+
+* COMMON-MODE SENSE
+* 40 fF sense capacitors hold the output common mode on CMS
+XCsp OUTP CMS cap_cmim w=5.16u l=5.16u
+XCsn OUTN CMS cap_cmim w=5.16u l=5.16u
+
+* 20 fF flying capacitors, emptied to VCM in PH2 and shared with the sense capacitors in PH1
+XCfp FLYOUTP FLYSENSEP cap_cmim w=3.65u l=3.65u
+XCfn FLYOUTN FLYSENSEN cap_cmim w=3.65u l=3.65u
+XMsop OUTP PH1 FLYOUTP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMsopb OUTP PH1B FLYOUTP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMsspn CMS PH1 FLYSENSEP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMsspb CMS PH1B FLYSENSEP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMson OUTN PH1 FLYOUTN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMsonb OUTN PH1B FLYOUTN VDD sg13_lv_pmos w=0.6u l=0.13u
+XMssnn CMS PH1 FLYSENSEN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMssnb CMS PH1B FLYSENSEN VDD sg13_lv_pmos w=0.6u l=0.13u
+XMrop VCM PH2 FLYOUTP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMropb VCM PH2B FLYOUTP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMrsp VCM PH2 FLYSENSEP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMrspb VCM PH2B FLYSENSEP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMron VCM PH2 FLYOUTN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMronb VCM PH2B FLYOUTN VDD sg13_lv_pmos w=0.6u l=0.13u
+XMrsn VCM PH2 FLYSENSEN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMrsnb VCM PH2B FLYSENSEN VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends ardelt_ota2

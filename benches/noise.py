@@ -1,0 +1,120 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ardelt import noise, spice  # noqa: E402
+
+PERIOD = 7.8125e-6
+LOWEST = 0.1
+MIM_DENSITY = 1.5e-15 / 1e-12      # F per m^2, the kit's cap_cmim
+
+DECK = """ardelt first integrator: output noise in the integrating phase
+.include {header}
+.include {netlist}
+.include {root}/analog/ardelt_integ1.spice
+
+* SUPPLIES AND BIAS
+VDD vdd 0 {{vdd}}
+VREF vref 0 {{vref}}
+Iib ib 0 200n
+
+* INTEGRATING PHASE, HELD
+Vph1 ph1 0 0
+Vph1b ph1b 0 {{vdd}}
+Vph2 ph2 0 {{vdd}}
+Vph2b ph2b 0 0
+Vrst rst 0 0
+Vcal cal 0 0
+Vd d 0 {{vdd}}
+Vdb db 0 0
+
+* INPUT
+Vsrcp srcp 0 0.6 ac 1
+Vsrcn srcn 0 0.6
+Rsrcp srcp vinp 50k
+Rsrcn srcn vinn 50k
+
+* INTEGRATOR WITH ITS NEXT STAGE
+Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db cal rst vdd 0 ardelt_integ1
+Xload outp outn vref vref vref vref vref ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db rst vdd 0 ardelt_sc2
+
+* BENCH-ONLY DC PATHS
+* Transconductors of 1 nS stand for 1 Gohm without its thermal noise.
+Gsump outp xdut.xp outp xdut.xp 1n
+Gsumn outn xdut.xn outn xdut.xn 1n
+Gsensep outp cm outp cm 1n
+Gsensen outn cm outn cm 1n
+
+* RETAINED ERROR
+* Output less summing node: the charge left on Ci when PH2 opens, as a voltage.
+Beps eps 0 V = v(outp) - v(outn) - v(xdut.xp) + v(xdut.xn)
+
+.noise v(eps) Vsrcp dec 20 {lowest} 1G 1
+
+.control
+run
+setplot noise1
+set filetype=ascii
+write {spectrum}
+.endc
+.end
+"""
+
+
+def subcircuit_capacitors(netlist_text, subcircuit):
+    """Capacitance of each cap_cmim instance of a subcircuit, by instance name, from the area."""
+    body = re.search(rf"^\.subckt\s+{subcircuit}\b(.*?)^\.ends", netlist_text,
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise spice.SimulationError(f"{subcircuit} is not in the netlist")
+    capacitors = {}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[3].lower() == "cap_cmim":
+            sizes = dict(re.findall(r"(\w+)=([0-9.eE+-]+)u", line))
+            capacitors[fields[0]] = float(sizes["w"]) * float(sizes["l"]) * 1e-12 * MIM_DENSITY
+    return capacitors
+
+
+def group(capacitors, prefix):
+    total = sum(value for name, value in capacitors.items() if name.lower().startswith(prefix.lower()))
+    if total == 0:
+        raise spice.SimulationError(f"no capacitors named {prefix}*")
+    return total
+
+
+def main():
+    environment = spice.signoff_environment()
+    folder = Path(environment["SIGNOFF_DIR"])
+    spectrum = folder / "spectrum.raw"
+    spice.write_spiceinit(folder)
+    deck = folder / "noise.sp"
+    deck.write_text(DECK.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
+                                root=ROOT, lowest=LOWEST, spectrum=spectrum))
+    spice.run_ngspice(deck, folder, timeout=600)
+
+    capacitors = subcircuit_capacitors(Path(environment["SIGNOFF_NETLIST"]).read_text(), "ardelt_sc1")
+    sampling = group(capacitors, "XCs1")              # one side; the other side is XCs2
+    coefficient = group(capacitors, "XCs1") / group(capacitors, "XCi1")
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    vectors = spice.parse_ascii_raw(spectrum.read_text())
+    frequency = vectors["frequency"]
+    density = noise.amplifier_density(vectors, "xamplifier")
+    weights = noise.conversion_weights()
+    amplifier = noise.integrated_noise(frequency, density / coefficient ** 2, weights, PERIOD)
+    sampled = noise.sampled_ktc(sampling, temperature, weights)
+
+    print(f"amplifier_uv = {1e6 * np.sqrt(amplifier):.4g}")
+    print(f"sampled_uv = {1e6 * np.sqrt(sampled):.4g}")
+    print(f"input_uv = {1e6 * np.sqrt(amplifier + sampled):.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -12,7 +12,7 @@ PERIOD = 7.8125e-6
 RAMP = 100e-6
 STOP = float(os.environ.get("ARDELT_STOP", 4.45e-3))
 STEP = 10e-9
-MAXSTEP = 40e-9
+MAXSTEP = float(os.environ.get("ARDELT_MAXSTEP", 40e-9))
 INPUTS = [0.0, 0.4, -0.4]
 CALIBRATION_INPUT = 0.4
 TOLERANCE = 0.05
@@ -21,7 +21,6 @@ LOGIC_NODES = ["xadc.ckl_digital", "xadc.d_digital", "xadc.rst_digital", "xadc.c
 
 DECK = """ardelt whole converter: supply ramp, calibration at +0.4 V, conversions at 0, +0.4 and -0.4 V
 .include {header}
-.include {stdcells}
 .include {netlist}
 .include {root}/analog/ardelt_integ1.spice
 .include {root}/analog/ardelt.spice
@@ -85,10 +84,9 @@ eprint {logic} {codes}
 
 
 def write_deck(environment, folder):
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     deck = DECK.format(
         header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
-        stdcells=stdcells, root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
+        root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
         rate=1 / PERIOD, calibration=CALIBRATION_INPUT, first=INPUTS[0], second=INPUTS[1],
         third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
         step=STEP, stop=STOP, maxstep=MAXSTEP)

@@ -1,0 +1,24 @@
+# Design failures
+
+Each entry is a failure met while building the converter, with its cause and the fix that went in.
+
+## Clock generator
+
+- **The latch released during the reset clock.** The logic clock was first an inverted copy of CLK. It rose about 15 ns before PH1D and STROBE fell, so RST dropped while the comparator was still strobed and the first decision of a frame was not held at +1. CKL is now an inverted copy of PH2B, so RST and CAL change only after STROBE has fallen (17.7 ns later at ss).
+- **Clock bench did not start.** The summing nodes of the sc1 and sc2 loads were left to capacitors and switches, which gave the operating point no DC path and every node NaN. The loads now have their summing nodes at VREF, as the OTAs hold them.
+
+## Bias
+
+- **IB1 was 285 nA instead of 200 nA.** Long-channel sg13_lv NMOS carry 20 to 40 % more current at 0.8 V drain than at 0.2 V, even at L = 16 um. NMOS cascodes now hold every mirror drain near the diode voltage.
+- **IB2 came out at 0.4 of IB1 instead of 0.5.** A half-width device is weaker than half through the narrow-width effect. Every mirror finger is now 2 um wide and ratios are set by finger count.
+- **BIAS_OK rose with the core stuck at zero current.** A ratio of two copies of the core current cannot tell zero from full current, so leakage decided the detector node. The NMOS side of the detector is now two stacked diodes, whose current goes roughly as the square root of the core's, and the start-up node also holds the detector low.
+- **IB1 mismatch was 6.2 % (one sigma).** The NMOS core and output devices were too small. Their widths were doubled and the resistor shortened to keep 200 nA, giving 5.2 %.
+
+## Whole-converter bench
+
+- **The run stalled at its first nanosecond.** The bench's frame counter compared the logic outputs with half of VDD while both were near zero, so it toggled on numerical noise. It now compares with a fixed 0.5 V.
+- **The run was twice as slow as planned.** ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present. The bench sets `xtrtol=7`, which restores the default for the analog part.
+
+## Noise bench
+
+- **Gate current noise dominated the estimate.** The bench's DC path across Ci turned the shot noise of the gate currents on the summing node into a flat low-frequency voltage below 200 Hz, 143 uV against 48 uV from the amplifier's channel noise. A reset conversion integrates such currents for one frame only, so the estimate keeps the channel, flicker and resistor noise of the amplifier and leaves the gate and junction currents out.

@@ -1,9 +1,9 @@
 .subckt ardelt_comp INP INN STROBE RST D DB VDD VSS
 
 * INPUT CAPACITORS
-* Without them the input pair's drain swing, through its gate-drain overlap, moves
-* a resistive source's output by tens of mV during regeneration and flips
-* decisions below about 200 uV; 37 fF makes that coupling ten times weaker.
+* XP and XN fall by a volt at every strobe and kicked a bare 10 kohm source by up to
+* 220 mV through the pair's gate-drain overlap; with 37 fF a 50 kohm source moves
+* 72 mV at most and is back within 10 uV 30 ns after the strobe.
 XCinp INP VSS cap_cmim w=5u l=5u
 XCinn INN VSS cap_cmim w=5u l=5u
 
@@ -11,10 +11,10 @@ XCinn INN VSS cap_cmim w=5u l=5u
 * INP above INN pulls XP and then YP low first; YP low with YN high means D = 1.
 * triode switch, so the input pair sets the current
 XMtail T STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u
-* long enough for a few mV of offset, small enough for little kickback
+* 1 um2 each, about 5.5 mV sigma of pair offset from the kit's 3.9 mV um
 XMinp XP INP T VSS sg13_lv_nmos w=2u l=0.5u
 XMinn XN INN T VSS sg13_lv_nmos w=2u l=0.5u
-* regeneration pair, minimum length for speed
+* regeneration pair, minimum length for speed; wide PMOS raise the balanced level
 XMlnp YP YN XP VSS sg13_lv_nmos w=1u l=0.13u
 XMlnn YN YP XN VSS sg13_lv_nmos w=1u l=0.13u
 XMlpp YP YN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -29,10 +29,11 @@ XMryn YN STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * EXCLUSIVE SET AND RESET
 * Set only when YP is low and YN high, reset only for the reverse, so outputs that
 * fall together, or a StrongARM still regenerating, change nothing.
-* Every threshold here lies below the outputs' balanced level (0.54 V at ss, 0.62 V
-* at tt, 0.74 V at ff): a gate switching at that level kicks its input through its
-* gate-drain overlap and turns a 10 uV decision round. The NOR gates switch lower
-* than the inverters, so outputs falling together can never raise S or R.
+* Every threshold here lies below the outputs' balanced level (0.55 V at ss, 0.66 V at
+* tt, 0.81 V at ff), so no gate switches, and kicks YP or YN, while the latch still
+* holds a small difference. The NOR gates switch no higher than the inverters (both
+* 0.48 V at ss), so YP and YN held together at any level raise S and R to 0.4 V at
+* most, which moves D by less than 1 mV.
 * weak long PMOS puts the threshold near the NMOS threshold
 XMbpn YPB YP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMbpp YPB YP VDD VDD sg13_lv_pmos w=0.15u l=3u

@@ -1,21 +1,23 @@
 .subckt ardelt_ota1 INP INN OUTP OUTN VCM IB CMS CMC PH1 PH1B PH2 PH2B VDD VSS
 
 * BIAS
-* PMOS mirror unit 1u/2u at 25 nA, NMOS unit 1u/8u at 12.5 nA; ratios by finger count only
+* PMOS mirror unit 1u/2u at 25 nA, NMOS unit 0.5u/16u at 12.5 nA; ratios by finger count only
 XMbias IB IB VDD VDD sg13_lv_pmos w=8u l=2u ng=8
 
 * INPUT PAIR
-* 450 nA tail; wide pair in weak inversion for gm/I, 20 um2 each against flicker noise, well tied to its source for headroom at ss
-XMtail TAIL IB VDD VDD sg13_lv_pmos w=18u l=2u ng=18
+* 500 nA tail: 400 nA for the pair, 100 nA for the replica; well tied to its source for headroom at ss
+* wide pair in weak inversion for gm/I, 20 um2 each against flicker noise
+XMtail TAIL IB VDD VDD sg13_lv_pmos w=20u l=2u ng=20
 XMinp FIRSTP INP TAIL TAIL sg13_lv_pmos w=20u l=1u ng=8
 XMinn FIRSTN INN TAIL TAIL sg13_lv_pmos w=20u l=1u ng=8
 
 * LOAD BIAS
-* A replica of the pair feeds the load diode, so the loads follow the pair current. With a fixed load bias,
-* a high input common mode in reset cuts the pair off and the loads hold the outputs at VDD.
-XMrepp BIASN INP TAIL TAIL sg13_lv_pmos w=2.5u l=1u
-XMrepn BIASN INN TAIL TAIL sg13_lv_pmos w=2.5u l=1u
-XMbiasd BIASN BIASN VSS VSS sg13_lv_nmos w=4u l=8u ng=4
+* A replica of the pair (two fingers to its eight) feeds the load diode, so the loads follow the pair current.
+* With a fixed load bias, a high input common mode in reset cuts the pair off and the loads hold the outputs
+* at VDD; the replica ratio error is what is left of that latch.
+XMrepp BIASN INP TAIL TAIL sg13_lv_pmos w=5u l=1u ng=2
+XMrepn BIASN INN TAIL TAIL sg13_lv_pmos w=5u l=1u ng=2
+XMbiasd BIASN BIASN VSS VSS sg13_lv_nmos w=4u l=16u ng=8
 
 * COMMON-MODE PAIR
 * 150 nA tail; CMC above VCM steers current away from the first-stage outputs
@@ -25,25 +27,26 @@ XMcmp FIRSTP VCM CMTAIL CMTAIL sg13_lv_pmos w=2.5u l=1u
 XMcmn FIRSTN VCM CMTAIL CMTAIL sg13_lv_pmos w=2.5u l=1u
 
 * FIRST-STAGE LOADS
-* 225 nA each (4.5 times the diode); 4.5 rather than 4.75 offsets their extra current from DIBL at a drain above the diode's
-XMloadp FIRSTP BIASN VSS VSS sg13_lv_nmos w=18u l=8u ng=18
-XMloadn FIRSTN BIASN VSS VSS sg13_lv_nmos w=18u l=8u ng=18
+* 225 nA each (2.25 times the diode), 12.5 nA short of the pair side plus half the CM tail; the CM pair
+* makes up the rest, which leaves it more range towards the latch in reset
+XMloadp FIRSTP BIASN VSS VSS sg13_lv_nmos w=9u l=16u ng=18
+XMloadn FIRSTN BIASN VSS VSS sg13_lv_nmos w=9u l=16u ng=18
 
 * SECOND STAGES
-* 325 nA each; the NMOS cascode on VCM lifts the output resistance past the kit's low NMOS gds
-XMsrcp OUTP IB VDD VDD sg13_lv_pmos w=13u l=2u ng=13
-XMsrcn OUTN IB VDD VDD sg13_lv_pmos w=13u l=2u ng=13
+* 300 nA each; the NMOS cascode on VCM lifts the output resistance past the kit's low NMOS gds
+XMsrcp OUTP IB VDD VDD sg13_lv_pmos w=12u l=2u ng=12
+XMsrcn OUTN IB VDD VDD sg13_lv_pmos w=12u l=2u ng=12
 XMcasp OUTP VCM CASP VSS sg13_lv_nmos w=4u l=0.5u
 XMcasn OUTN VCM CASN VSS sg13_lv_nmos w=4u l=0.5u
 XMdrvp CASP FIRSTP VSS VSS sg13_lv_nmos w=2u l=1u
 XMdrvn CASN FIRSTN VSS VSS sg13_lv_nmos w=2u l=1u
 
 * COMPENSATION
-* 340 fF Miller capacitors; 250 kohm (about 2.5/gm of the second stage) puts the zero in the left half plane
+* 340 fF Miller capacitors; 275 kohm (about 2.5/gm of the second stage) puts the zero in the left half plane
 XCcp OUTP ZEROP cap_cmim w=15.06u l=15.06u
 XCcn OUTN ZERON cap_cmim w=15.06u l=15.06u
-XRzp ZEROP FIRSTP VSS rppd w=0.5u l=80u b=5
-XRzn ZERON FIRSTN VSS rppd w=0.5u l=80u b=5
+XRzp ZEROP FIRSTP VSS rppd w=0.5u l=88u b=5
+XRzn ZERON FIRSTN VSS rppd w=0.5u l=88u b=5
 
 * COMMON-MODE SENSE
 * 40 fF sense capacitors hold the output common mode on CMS

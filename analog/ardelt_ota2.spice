@@ -1,20 +1,20 @@
 .subckt ardelt_ota2 INP INN OUTP OUTN VCM IB CMS CMC PH1 PH1B PH2 PH2B VDD VSS
 
 * BIAS
-* OTA1 halved at the same current densities: PMOS unit 1u/2u at 25 nA, NMOS unit 1u/8u at 12.5 nA
+* OTA1 halved at the same current densities: PMOS unit 1u/2u at 25 nA, NMOS unit 0.5u/16u at 12.5 nA
 XMbias IB IB VDD VDD sg13_lv_pmos w=4u l=2u ng=4
 
 * INPUT PAIR
-* 225 nA tail; well tied to its source for headroom at ss
-XMtail TAIL IB VDD VDD sg13_lv_pmos w=9u l=2u ng=9
+* 250 nA tail: 200 nA for the pair, 50 nA for the replica; well tied to its source for headroom at ss
+XMtail TAIL IB VDD VDD sg13_lv_pmos w=10u l=2u ng=10
 XMinp FIRSTP INP TAIL TAIL sg13_lv_pmos w=10u l=1u ng=8
 XMinn FIRSTN INN TAIL TAIL sg13_lv_pmos w=10u l=1u ng=8
 
 * LOAD BIAS
 * A replica of the pair feeds the load diode, so the loads follow the pair current (see OTA1).
-XMrepp BIASN INP TAIL TAIL sg13_lv_pmos w=1.25u l=1u
-XMrepn BIASN INN TAIL TAIL sg13_lv_pmos w=1.25u l=1u
-XMbiasd BIASN BIASN VSS VSS sg13_lv_nmos w=2u l=8u ng=2
+XMrepp BIASN INP TAIL TAIL sg13_lv_pmos w=2.5u l=1u ng=2
+XMrepn BIASN INN TAIL TAIL sg13_lv_pmos w=2.5u l=1u ng=2
+XMbiasd BIASN BIASN VSS VSS sg13_lv_nmos w=2u l=16u ng=4
 
 * COMMON-MODE PAIR
 * 75 nA tail; CMC above VCM steers current away from the first-stage outputs
@@ -24,9 +24,9 @@ XMcmp FIRSTP VCM CMTAIL CMTAIL sg13_lv_pmos w=1.25u l=1u
 XMcmn FIRSTN VCM CMTAIL CMTAIL sg13_lv_pmos w=1.25u l=1u
 
 * FIRST-STAGE LOADS
-* 112.5 nA each (4.5 times the diode, as in OTA1)
-XMloadp FIRSTP BIASN VSS VSS sg13_lv_nmos w=9u l=8u ng=9
-XMloadn FIRSTN BIASN VSS VSS sg13_lv_nmos w=9u l=8u ng=9
+* 112.5 nA each (2.25 times the diode, as in OTA1)
+XMloadp FIRSTP BIASN VSS VSS sg13_lv_nmos w=4.5u l=16u ng=9
+XMloadn FIRSTN BIASN VSS VSS sg13_lv_nmos w=4.5u l=16u ng=9
 
 * SECOND STAGES
 * 150 nA each; the NMOS cascode on VCM lifts the output resistance past the kit's low NMOS gds

@@ -58,7 +58,7 @@ Xadc vinp vinn vref clk ready {codes} vdd 0 ardelt
 Aready [ready] [ready_monitor] ready_bridge
 .model ready_bridge dac_bridge(out_low=0 out_high=1)
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 rshunt=1e12 itl4=50
 .tran {step} {stop} 0 {maxstep}
 
 .control
@@ -157,7 +157,7 @@ def main():
     shutil.copy(vvp, folder / vvp.name)
     spice.write_spiceinit(folder)
     deck = write_deck(environment, folder)
-    log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 1680)))
+    log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 2640)))
     results = measure(log, float(os.environ.get("SIGNOFF_VREF", 0.5)))
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

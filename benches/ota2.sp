@@ -45,7 +45,8 @@ Vbrkc cmc cms dc 0 ac 0
 Ibrkc 0 cmc dc 0 ac 0
 
 * BENCH-ONLY DC PATHS
-* 1 Gohm rather than 1 Tohm: gate leakage of the pairs would otherwise set these nodes
+* 1 Gohm rather than 1 Tohm, or gate leakage would set these nodes. Across Ci it closes the
+* differential loop at DC with a pole below 1 kHz, far below the crossover.
 Rsensep outp cms 1G
 Rsensen outn cms 1G
 Rsump fbp xp 1G

@@ -39,13 +39,15 @@ Xclockdriver clk clock_drive vdd 0 sg13g2_inv_1
 * INPUT SEQUENCE
 * +0.4 V from the ramp to the end of calibration, so that a short that leaks VINP shows in every code;
 * then 0, +0.4 and -0.4 V, one a frame, counted by reset clocks after calibration.
-Bcalibrated 0 calibrated I = v(xadc.cal) > 0.5 ? 1 : 0
+* Smooth steps keep the bench's switching continuous for the time-step control.
+.func smooth(x) {{0.5*(1 + tanh(x/0.02))}}
+Bcalibrated 0 calibrated I = smooth(v(xadc.cal) - 0.5)
 Ccalibrated calibrated 0 1
 Rcalibrated calibrated 0 1T
-Bframes 0 frames I = (v(calibrated) > 1u && v(xadc.cal) < 0.5 && v(xadc.rst) > 0.5) ? {rate} : 0
+Bframes 0 frames I = {rate}*smooth(1e4*v(calibrated) - 0.5)*smooth(0.5 - v(xadc.cal))*smooth(v(xadc.rst) - 0.5)
 Cframes frames 0 1
 Rframes frames 0 1T
-Bdifference difference 0 V = v(calibrated) < 1u || v(xadc.cal) > 0.5 ? {calibration} : (v(frames) < 1.1 ? {first} : (v(frames) < 2.1 ? {second} : {third}))
+Bdifference difference 0 V = {calibration} + smooth(1e4*v(calibrated) - 0.5)*smooth(0.5 - v(xadc.cal))*({first} - {calibration} + ({second} - {first})*smooth(v(frames) - 1.1) + ({third} - {second})*smooth(v(frames) - 2.1))
 Bpositive positive_source 0 V = 0.6 + v(difference)/2
 Bnegative negative_source 0 V = 0.6 - v(difference)/2
 Rpositive positive_source vinp 50k

@@ -14,6 +14,22 @@ Each entry is a failure met while building the converter, with its cause and the
 - **BIAS_OK rose with the core stuck at zero current.** A ratio of two copies of the core current cannot tell zero from full current, so leakage decided the detector node. The NMOS side of the detector is now two stacked diodes, whose current goes roughly as the square root of the core's, and the start-up node also holds the detector low.
 - **IB1 mismatch was 6.2 % (one sigma).** The NMOS core and output devices were too small. Their widths were doubled and the resistor shortened to keep 200 nA, giving 5.2 %.
 
+## Amplifiers
+
+- **The outputs latched at VDD.** A 0.5 um PMOS mirror branch carried 60 nA instead of 50 nA, and the loads out-pulled the pair. Every ratio is now set by counts of identical fingers.
+- **Gain was 63 to 68 dB at ff, 85 °C.** The kit's NMOS output conductance is set by DIBL, so two plain stages fall short of 70 dB. The second stage now has an NMOS cascode with its gate on VCM.
+- **The amplifier latched in reset.** In reset the input common mode equals the output common mode, so a high output common mode cut the pair off while fixed-bias loads held the first-stage outputs low. The load bias now comes from a replica of the input pair, so the loads follow the pair current.
+- **The common-mode loop ran out of range under mismatch.** The output common mode reached 0.81 V because the CM tail could not cover the replica, diode and load mismatch. The CM tail is now 150 nA (75 nA in OTA2), the load ratio leaves the CM pair near balance and the diode area was doubled.
+- **The reset latch came back under mismatch at ss, -40 °C and ff, 85 °C.** At ff the NMOS diode ran at 70 mV, about 2.3 kT/q, and small replica devices added ratio error. The NMOS units are now 0.5/16 um, and the replica has two pair fingers a side.
+- **The first OTA2 set its output common mode at 0.60 V at ff, 85 °C.** It used OTA1's devices at half the current. OTA2 is now OTA1 halved at equal current densities, with replica fingers equal to the pair's.
+- **Phase margin was 58° at ff, 85 °C in the reset state.** With 400 fF and 150 kohm the zero sat too high. The nulling resistor is now about 2.5/gm of the second stage (275 kohm) with 340 fF.
+- **The loop-gain bench did not settle its DC point.** With 1 Tohm on CMS, gate leakage set the node, and with 1 Gohm from the summing nodes to VREF uneven switch leakage left 70 mV of differential offset. The bench now uses 1 Gohm from the outputs to CMS and 1 Gohm across Ci.
+
+## Comparator
+
+- **Systematic offset was about 60 uV at tt.** The set gate had two inputs and the reset gate three, so the StrongARM outputs saw unequal loads. Both gates now take RST.
+- **Small-input sweeps flipped sign between 20 and 200 uV.** ngspice took 2 ns steps across a regeneration of about 50 ps. Offset sweeps now use 20 ps steps, and the benches use 1 mV inputs.
+
 ## Whole-converter bench
 
 - **The run stalled at its first nanosecond.** The bench's frame counter compared the logic outputs with half of VDD while both were near zero, so it toggled on numerical noise. It now compares with a fixed 0.5 V.

@@ -27,9 +27,10 @@ DECK = """ardelt whole converter: supply ramp, calibration at +0.4 V, conversion
 
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})
-* reference buffer of 1 kohm output resistance, rising with the supply
+* reference buffer of 1 kohm output resistance with 100 pF decoupling, rising with the supply
 Vreference vref_source 0 pwl(0 0 {ramp} {{vref}})
 Rreference vref_source vref 1k
+Creference vref 0 100p
 
 * CLOCK THROUGH A KIT INVERTER
 Vclock clock_source 0 pulse({{vdd}} 0 0 2n 2n {half} {period})
@@ -60,12 +61,12 @@ Xadc vinp vinn vref clk ready {codes} vdd 0 ardelt
 Aready [ready] [ready_monitor] ready_bridge
 .model ready_bridge dac_bridge(out_low=0 out_high=1)
 
-.option method=gear reltol=1e-3 rshunt=1e12 itl4=50
+.option method=trap reltol=1e-3
 .tran {step} {stop} 0 {maxstep}
 
 .control
 * XSPICE devices would otherwise force trtol to 1 for the whole circuit
-set xtrtol=7
+set xtrtol={xtrtol}
 save v(vdd) i(Vsupply) v(ready_monitor) v(vinp) v(vinn)
 run
 * a failed meas keeps these values, which the script takes for missing
@@ -91,7 +92,7 @@ def write_deck(environment, folder):
         root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
         rate=1 / PERIOD, calibration=CALIBRATION_INPUT, first=INPUTS[0], second=INPUTS[1],
         third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
-        step=STEP, stop=STOP, maxstep=MAXSTEP)
+        step=STEP, stop=STOP, maxstep=MAXSTEP, xtrtol=os.environ.get("ARDELT_XTRTOL", 7))
     path = Path(folder) / "adc.sp"
     path.write_text(deck)
     return path

@@ -26,7 +26,7 @@ Vdb db 0 0
 Cstrobe strobe 0 10f
 
 .option method=gear reltol=1e-4
-.tran 0.5n 32u 0 2n
+.tran 0.5n 33u 0 2n
 
 .control
 save v(vdd) v(ph1) v(ph1d) v(ph2) v(ph2d) v(strobe) v(ckl) i(VDD)

@@ -65,7 +65,7 @@ Aready [ready] [ready_monitor] ready_bridge
 .tran {step} {stop} 0 {maxstep}
 
 .control
-* XSPICE devices would otherwise force trtol to 1 for the whole circuit
+* trtol stays at 1, which XSPICE devices would set anyway; larger values stopped runs with a time step too small
 set xtrtol={xtrtol}
 save v(vdd) i(Vsupply) v(ready_monitor) v(vinp) v(vinn)
 run
@@ -92,7 +92,7 @@ def write_deck(environment, folder):
         root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
         rate=1 / PERIOD, calibration=CALIBRATION_INPUT, first=INPUTS[0], second=INPUTS[1],
         third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
-        step=STEP, stop=STOP, maxstep=MAXSTEP, xtrtol=os.environ.get("ARDELT_XTRTOL", 7))
+        step=STEP, stop=STOP, maxstep=MAXSTEP, xtrtol=os.environ.get("ARDELT_XTRTOL", 1))
     path = Path(folder) / "adc.sp"
     path.write_text(deck)
     return path

@@ -160,7 +160,7 @@ def main():
     shutil.copy(vvp, folder / vvp.name)
     spice.write_spiceinit(folder)
     deck = write_deck(environment, folder)
-    log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 2640)))
+    log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 3480)))
     results = measure(log, float(os.environ.get("SIGNOFF_VREF", 0.5)))
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

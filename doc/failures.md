@@ -33,7 +33,7 @@ Each entry is a failure met while building the converter, with its cause and the
 ## Whole-converter bench
 
 - **The run stalled at its first nanosecond.** The bench's frame counter compared the logic outputs with half of VDD while both were near zero, so it toggled on numerical noise. It now compares with a fixed 0.5 V.
-- **The run was twice as slow as planned.** ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present. The bench sets `xtrtol=7`, which restores the default for the analog part.
+- **Runs stopped with a time step too small.** With trtol restored to 7 (`xtrtol=7`), Gear integration and reltol = 1e-3, most runs at ss stopped 30 to 100 ns after a clock edge within the first 0.1 to 0.5 ms, and some at tt and ff later. Without the logic and the bench's switching sources the stop remained, named at the VREF node, so it lies in the transistor network itself. Neither a 1 Tohm shunt on every node, gmin, KLU, a stiffer VREF nor plain capacitors in place of cap_cmim removed it. The bench now integrates with the trapezoidal rule at trtol = 1 and decouples VREF with 100 pF, which ran furthest in these trials. The cause is not found, and a run can still stop this way, which then gives no figures.
 
 ## Noise bench
 

@@ -13,6 +13,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class StepTooSmall(SimulationError):
+    pass
+
+
 # EPRINT TABLES
 
 def parse_eprint(text, nodes):
@@ -115,10 +119,12 @@ def run_ngspice(deck, folder, timeout):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
                                 stderr=err, timeout=timeout)
     text = log.read_text(errors="replace")
+    everything = text + messages.read_text(errors="replace")
+    if "Timestep too small" in everything:
+        raise StepTooSmall(f"ngspice stopped with a time step too small, see {messages}")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
-    everything = text + messages.read_text(errors="replace")
-    for marker in ("simulation(s) aborted", "Timestep too small", "could not be simulated"):
+    for marker in ("simulation(s) aborted", "could not be simulated"):
         if marker in everything:
             raise SimulationError(f"ngspice reported '{marker}', see {log}")
     return text

@@ -91,3 +91,28 @@ def test_parse_ascii_raw():
 def test_bad_raw_fails(text):
     with pytest.raises(spice.SimulationError):
         spice.parse_ascii_raw(text)
+
+
+# RUNS
+
+def write_deck(folder, control):
+    deck = folder / "probe.sp"
+    deck.write_text(f"probe\nR1 a 0 1k\nV1 a 0 1\n.control\n{control}\n.endc\n.end\n")
+    return deck
+
+
+def test_run_returns_figures(tmp_path):
+    text = spice.run_ngspice(write_deck(tmp_path, "op\necho \"current_ma = 1\""), tmp_path, timeout=60)
+    assert spice.parse_figures(text) == {"current_ma": 1.0}
+
+
+def test_stopped_run_is_told_apart(tmp_path):
+    deck = write_deck(tmp_path, "op\necho \"doAnalyses: TRAN:  Timestep too small, time = 1e-06\"")
+    with pytest.raises(spice.StepTooSmall):
+        spice.run_ngspice(deck, tmp_path, timeout=60)
+
+
+def test_aborted_run_fails(tmp_path):
+    deck = write_deck(tmp_path, "op\necho \"run simulation(s) aborted\"")
+    with pytest.raises(spice.SimulationError):
+        spice.run_ngspice(deck, tmp_path, timeout=60)

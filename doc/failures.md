@@ -33,7 +33,7 @@ Each entry is a failure met while building the converter, with its cause and the
 ## Whole-converter bench
 
 - **The run stalled at its first nanosecond.** The bench's frame counter compared the logic outputs with half of VDD while both were near zero, so it toggled on numerical noise. It now compares with a fixed 0.5 V.
-- **Runs stopped with a time step too small.** With trtol restored to 7 (`xtrtol=7`), Gear integration and reltol = 1e-3, most runs at ss stopped 30 to 100 ns after a clock edge within the first 0.1 to 0.5 ms, and some at tt and ff later. Without the logic and the bench's switching sources the stop remained, named at the VREF node, so it lies in the transistor network itself. Neither a 1 Tohm shunt on every node, gmin, KLU, a stiffer VREF nor plain capacitors in place of cap_cmim removed it. The bench now integrates with the trapezoidal rule at trtol = 1 and decouples VREF with 100 pF, which ran furthest in these trials. The cause is not found, and a run can still stop this way, which then gives no figures.
+- **Runs stopped with a time step too small.** Most runs at ss, and some at tt and ff, stopped 30 to 100 ns after a clock edge, some within the first 0.1 ms and some after more than 1 ms. With `set ngdebug` ngspice reports the VREF node voltage as NaN at that point, so a device evaluation returns NaN during the Newton iterations and no smaller step recovers. The stop remained without the logic, without the bench's switching sources, with the bias replaced by ideal sources, with plain resistors for rppd and plain capacitors for cap_cmim, with a 1 Tohm shunt on every node, with gmin, with KLU and with a stiffer VREF, which leaves the MOS models, although the device is not identified. Trapezoidal integration, trtol = 1 and reltol = 1e-4 stopped as well. The trigger depends on the exact time steps, so the bench repeats a stopped run with another maximum step (40, 37, 43 and 34 ns) and prints the number of attempts. The cause in the model is not found.
 
 ## Noise bench
 

@@ -13,8 +13,9 @@ PERIOD = 7.8125e-6
 RAMP = 100e-6
 STOP = float(os.environ.get("ARDELT_STOP", 4.45e-3))
 STEP = 10e-9
-# A run that stops with a time step too small is repeated with another maximum step (see doc/failures.md).
-MAXSTEPS = [40e-9, 37e-9, 43e-9, 34e-9]
+# A run that stops with a time step too small is repeated with other integration settings (see doc/failures.md):
+# integration method, trtol and maximum step.
+ATTEMPTS = [("gear", 7, 40e-9), ("trap", 1, 40e-9), ("gear", 7, 37e-9), ("trap", 1, 37e-9)]
 INPUTS = [0.0, 0.4, -0.4]
 CALIBRATION_INPUT = 0.4
 TOLERANCE = 0.05
@@ -62,7 +63,7 @@ Xadc vinp vinn vref clk ready {codes} vdd 0 ardelt
 Aready [ready] [ready_monitor] ready_bridge
 .model ready_bridge dac_bridge(out_low=0 out_high=1)
 
-.option method=gear reltol=1e-3
+.option method={method} reltol=1e-3
 .tran {step} {stop} 0 {maxstep}
 
 .control
@@ -87,13 +88,13 @@ eprint {logic} {codes}
 """
 
 
-def write_deck(environment, folder, maxstep, name):
+def write_deck(environment, folder, method, trtol, maxstep, name):
     deck = DECK.format(
         header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
         root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
         rate=1 / PERIOD, calibration=CALIBRATION_INPUT, first=INPUTS[0], second=INPUTS[1],
         third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
-        step=STEP, stop=STOP, maxstep=maxstep, xtrtol=os.environ.get("ARDELT_XTRTOL", 7))
+        step=STEP, stop=STOP, maxstep=maxstep, xtrtol=trtol, method=method)
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     return path
@@ -161,15 +162,15 @@ def main():
     shutil.copy(vvp, folder / vvp.name)
     spice.write_spiceinit(folder)
     deadline = time.monotonic() + float(os.environ.get("ARDELT_TIMEOUT", 3480))
-    for attempt, maxstep in enumerate(MAXSTEPS, start=1):
-        deck = write_deck(environment, folder, maxstep, f"adc_{attempt}")
+    for attempt, (method, trtol, maxstep) in enumerate(ATTEMPTS, start=1):
+        deck = write_deck(environment, folder, method, trtol, maxstep, f"adc_{attempt}")
         try:
             log = spice.run_ngspice(deck, folder, timeout=max(deadline - time.monotonic(), 1))
             break
         except spice.StepTooSmall as stop:
-            print(f"attempt {attempt} with tmax {maxstep:g}: {stop}", file=sys.stderr)
+            print(f"attempt {attempt} ({method}, trtol {trtol}, tmax {maxstep:g}): {stop}", file=sys.stderr)
     else:
-        raise spice.SimulationError(f"every one of {len(MAXSTEPS)} attempts stopped with a time step too small")
+        raise spice.SimulationError(f"every one of {len(ATTEMPTS)} attempts stopped with a time step too small")
     results = {"attempts": attempt}
     results.update(measure(log, float(os.environ.get("SIGNOFF_VREF", 0.5))))
     for name, value in results.items():

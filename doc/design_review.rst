@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - The logic had no clock. CKL was not in the d_cosim input vector, so BIAS_OK was never synchronised and READY never rose.
      - high
      - The input vector is {ckl, bias_ok, d}, with CKL through its own adc_bridge.
-     - adc bench, rows function_tt and function
+     - adc bench, rows function_tt and function (met at ff; open at tt and ss, where the runs stop on a NaN in the device evaluation)
    * - 2
      - An adc_bridge with two thresholds passes an unknown state, and a 0, X, 1 edge clocks every flip-flop twice, so each decision would be counted twice.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - Two 3.8 us phases with two 200 ns gaps do not fit in the 7.81 us period.
      - medium
      - Phases are half the period less the gaps, at least 3.7 us, and the gap is at most 100 ns at ss.
-     - clkgen bench at every corner, rows clock_phase_width, clock_nonoverlap, clock_nonoverlap_min and clock_early_late; OTA1 settling at ss is not run yet
+     - clkgen bench at every corner, rows clock_phase_width, clock_nonoverlap, clock_nonoverlap_min and clock_early_late; OTA1 settling of a 0.33 V step took 1.57 us to 0.1 % at ss, -40 °C in a hand run outside the project's benches, which CI does not repeat
    * - 7
      - The whole-converter run had no time budget, and a transient without a maximum step takes a point every tstep.
      - medium

@@ -19,7 +19,31 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 ## Results
 
-RESULTS
+All figures below are from the schematic with estimated wire loads, none from an extracted layout or the model, which are not built yet. The block rows come from the CI run of commit a67c93a (`signoff run signoff/ardelt.toml` in a clean clone), each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. The whole-converter rows come from the runs that completed, which so far are only at ff (CI runs of 4d04628 and a67c93a, mismatch sample 1, the same figures in both). At tt and ss the whole-converter runs stop on a NaN in the device evaluation (doc/failures.md), so those rows are open in signoff/pending.
+
+| figure | result | limit | where |
+|---|---|---|---|
+| calibrated conversions within 50 mV | 3 of 3 (codes 0, 3247, -3246) | 3 | ff, sample 1 |
+| residual offset | 0 mV | 1 mV | ff, sample 1 |
+| raw offset | 0.98 mV | reported | ff, sample 1 |
+| transfer error at -0.4, 0, +0.4 V | 0.64 mV | 10 mV | ff, sample 1 |
+| first calibrated code | 2.18 ms | 2.5 ms | ff, sample 1 |
+| VDD power over a conversion | 5.9 uW | 12 uW at tt | ff, 1.32 V, 85 °C, sample 1 |
+| OTA1 phase margin, worst of PH1, PH2 and reset | 64.5° | 60° | ff, 85 °C |
+| OTA1 common-mode loop phase margin | 87.6° | 45° | ff, 85 °C |
+| OTA1 DC gain | 73.3 to 91.0 dB | reported | ff 85 °C to ff -40 °C |
+| OTA2 phase margin | 57.7° | 45° | ff, 85 °C |
+| OTA2 common-mode loop phase margin | 86.2° | 45° | ff, 85 °C |
+| OTA2 DC gain | 73.8 to 90.8 dB | reported | ff 85 °C to ff -40 °C |
+| bias start from the 100 us ramp | 60.5 us | 200 us | ss, -40 °C |
+| input-referred noise per conversion | 74.7 uV | 120 uV | ff (62.5 uV amplifier, 40.9 uV sampled kT/C) |
+| clock non-overlap | 15.4 to 17.3 ns | 5 to 100 ns | ff to ss |
+| clock phase width | 3.88 us | 3.7 us | ss |
+| early-to-late spacing | 5.25 ns | 2 ns | ff |
+| comparator decision at 1 mV | 7.6 ns | 1000 ns | ss |
+| comparator at 10 uV, D and DB both high | 0 | 0 | ss, -40 °C |
+
+Supply currents at tt from the block benches: OTA1 1.46 uA, OTA2 0.73 uA, bias 0.47 uA, clock generator with the switch loads 0.14 uA, comparator 9 nA.
 
 ## Ports
 
@@ -53,4 +77,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, 
 | `make sim` | builds the logic and runs one whole conversion sequence at tt |
 | `make check` | builds the logic, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and calls `make check`.
+`.ci/run` installs the Python packages and calls `make check`. A whole-converter run takes about 30 minutes of one core at tt and ff and is allowed 58 minutes with its repeats, so a whole `make check` takes about an hour on eight cores.

@@ -19,16 +19,16 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads, none from an extracted layout or the model, which are not built yet. The block rows come from the CI run of commit a67c93a (`signoff run signoff/ardelt.toml` in a clean clone), each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. The whole-converter rows come from the runs that completed, which so far are only at ff (CI runs of 4d04628 and a67c93a, mismatch sample 1, the same figures in both). At tt and ss the whole-converter runs stop on a NaN in the device evaluation (doc/failures.md), so those rows are open in signoff/pending.
+All figures below are from the schematic with estimated wire loads, none from an extracted layout or the model, which are not built yet. The block rows come from the CI run of commit a67c93a (`signoff run signoff/ardelt.toml` in a clean clone), each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. The whole-converter rows come from the runs that completed in the CI run of a67c93a: ff with mismatch sample 1 (the CI run of 4d04628 gave the same figures) and ss with mismatch sample 2, on its second attempt. The other runs, both at tt among them, stopped on a NaN in the device evaluation (doc/failures.md), so the whole-converter rows are open in signoff/pending.
 
 | figure | result | limit | where |
 |---|---|---|---|
-| calibrated conversions within 50 mV | 3 of 3 (codes 0, 3247, -3246) | 3 | ff, sample 1 |
-| residual offset | 0 mV | 1 mV | ff, sample 1 |
-| raw offset | 0.98 mV | reported | ff, sample 1 |
-| transfer error at -0.4, 0, +0.4 V | 0.64 mV | 10 mV | ff, sample 1 |
-| first calibrated code | 2.18 ms | 2.5 ms | ff, sample 1 |
-| VDD power over a conversion | 5.9 uW | 12 uW at tt | ff, 1.32 V, 85 °C, sample 1 |
+| calibrated conversions within 50 mV | 3 of 3 (codes 0, 3247, -3246 at ff; -1, 3253, -3255 at ss) | 3 | ff sample 1, ss sample 2 |
+| residual offset | 0 mV at ff, 0.12 mV at ss | 1 mV | ff sample 1, ss sample 2 |
+| raw offset | 0.98 mV at ff, -2.95 mV at ss | reported | ff sample 1, ss sample 2 |
+| transfer error at -0.4, 0, +0.4 V | 0.64 mV at ff, 0.47 mV at ss | 10 mV | ff sample 1, ss sample 2 |
+| first calibrated code | 2.18 ms at ff, 2.21 ms at ss | 2.5 ms | ff sample 1, ss sample 2 |
+| VDD power over a conversion | 5.9 uW at ff (1.32 V, 85 °C), 2.0 uW at ss (1.08 V, -40 °C) | 12 uW at tt | not measured at tt |
 | OTA1 phase margin, worst of PH1, PH2 and reset | 64.5° | 60° | ff, 85 °C |
 | OTA1 common-mode loop phase margin | 87.6° | 45° | ff, 85 °C |
 | OTA1 DC gain | 73.3 to 91.0 dB | reported | ff 85 °C to ff -40 °C |

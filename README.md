@@ -19,7 +19,7 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads, none from an extracted layout or the model, which are not built yet. The block rows come from the CI run of commit a67c93a (`signoff run signoff/ardelt.toml` in a clean clone), each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. The whole-converter rows come from the runs that completed in the CI run of a67c93a: ff with mismatch sample 1 (the CI run of 4d04628 gave the same figures) and ss with mismatch sample 2, on its second attempt. The other runs, both at tt among them, stopped on a NaN in the device evaluation (doc/failures.md), so the whole-converter rows are open in signoff/pending.
+All figures below are from the schematic with estimated wire loads, none from an extracted layout or the model, which are not built yet. The block rows come from the CI run of commit a67c93a (`signoff run signoff/ardelt.toml` in a clean clone), each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. The whole-converter rows come from the runs that completed in the CI run of a67c93a: ff with mismatch sample 1 and ss with mismatch sample 2, on its second attempt. The CI run of ab28138 completed the same two runs, with the same figures. The other runs, both at tt among them, stopped on a NaN in the device evaluation (doc/failures.md), so the whole-converter rows are open in signoff/pending.
 
 | figure | result | limit | where |
 |---|---|---|---|

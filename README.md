@@ -31,7 +31,7 @@ All figures below are from the schematic with estimated wire loads, none from an
 | VDD power over a conversion | 5.9 uW at ff (1.32 V, 85 °C), 2.0 uW at ss (1.08 V, -40 °C) | 12 uW at tt | not measured at tt |
 | OTA1 phase margin, worst of PH1, PH2 and reset | 64.5° | 60° | ff, 85 °C |
 | OTA1 common-mode loop phase margin | 87.6° | 45° | ff, 85 °C |
-| OTA1 DC gain | 73.3 to 91.0 dB | reported | ff 85 °C to ff -40 °C |
+| OTA1 DC gain | 73.3 to 90.9 dB | reported | ff 85 °C to ff -40 °C |
 | OTA2 phase margin | 57.7° | 45° | ff, 85 °C |
 | OTA2 common-mode loop phase margin | 86.2° | 45° | ff, 85 °C |
 | OTA2 DC gain | 73.8 to 90.8 dB | reported | ff 85 °C to ff -40 °C |
@@ -43,7 +43,7 @@ All figures below are from the schematic with estimated wire loads, none from an
 | comparator decision at 1 mV | 7.6 ns | 1000 ns | ss |
 | comparator at 10 uV, D and DB both high | 0 | 0 | ss, -40 °C |
 
-Supply currents at tt from the block benches: OTA1 1.46 uA, OTA2 0.73 uA, bias 0.47 uA, clock generator with the switch loads 0.14 uA, comparator 9 nA.
+Supply currents at tt from the block benches of the same CI run: OTA1 1.46 uA, OTA2 0.73 uA, bias 0.47 uA, clock generator with the switch loads 0.14 uA, comparator 9 nA.
 
 ## Ports
 
@@ -77,4 +77,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, 
 | `make sim` | builds the logic and runs one whole conversion sequence at tt |
 | `make check` | builds the logic, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and calls `make check`. A whole-converter run takes about 30 minutes of one core at tt and ff and is allowed 58 minutes with its repeats, so a whole `make check` takes about an hour on eight cores.
+`.ci/run` installs the Python packages and calls `make check`. A whole-converter run took 32 minutes of one idle core at ff (a hand run without mismatch) and is allowed 58 minutes with its repeats; no tt run has completed yet. The last whole `make check` (the CI run of ab28138) took 58 minutes on eight cores.

@@ -33,7 +33,15 @@ Each entry is a failure met while building the converter, with its cause and the
 ## Whole-converter bench
 
 - **The run stalled at its first nanosecond.** The bench's frame counter compared the logic outputs with half of VDD while both were near zero, so it toggled on numerical noise. It now compares with a fixed 0.5 V.
-- **Runs stopped with a time step too small.** Most runs at ss, and some at tt and ff, stopped 30 to 100 ns after a clock edge, some within the first 0.1 ms and some after more than 1 ms. With `set ngdebug` ngspice reports the VREF node voltage as NaN at that point, so a device evaluation returns NaN during the Newton iterations and no smaller step recovers. The stop remained without the logic, without the bench's switching sources, with the bias replaced by ideal sources, with plain resistors for rppd and plain capacitors for cap_cmim, with a 1 Tohm shunt on every node, with gmin, with KLU and with a stiffer VREF, which leaves the MOS models, although the device is not identified. The stops come with the slow process at 1.08 V. With the same process at 1.2 V, and with the typical process at 1.08 V, 0.6 ms ran through, and no single block moved to 1.2 V removed them. Gear integration at trtol = 7 stopped at ss within 0.25 ms in every trial, while trapezoidal integration at trtol = 1 ran furthest there. The bench therefore tries Gear at trtol = 7 first, which is the faster and ran through at tt and ff, then the trapezoidal rule at trtol = 1, then both again with a 37 ns maximum step, and prints the number of attempts. The cause in the model is not found.
+- **Runs stopped with a time step too small.** Most runs at ss, and some at tt and ff, stopped 30 to 100 ns after a clock edge, some within the first 0.1 ms and some after more than 1 ms. With `set ngdebug` ngspice reports the VREF node voltage as NaN at that point, so a device evaluation returns NaN during the Newton iterations and no smaller step recovers. The stop remained without the logic, without the bench's switching sources, with the bias replaced by ideal sources, with plain resistors for rppd and plain capacitors for cap_cmim, with a 1 Tohm shunt on every node, with gmin, with KLU and with a stiffer VREF, which leaves the MOS models, although the device is not identified. The stops come with the slow process at 1.08 V. With the same process at 1.2 V, and with the typical process at 1.08 V, 0.6 ms ran through, and no single block moved to 1.2 V removed them. Gear integration at trtol = 7 stopped at ss within 0.25 ms in every trial, while trapezoidal integration at trtol = 1 ran furthest there. The bench therefore tries Gear at trtol = 7 first, which is the faster and ran through at ff, then the trapezoidal rule at trtol = 1, then both again with a 37 ns maximum step, and prints the number of attempts. The cause in the model is not found.
+
+- **The logic did not load.** d_cosim reported that it could not open its input file when sim_args named the Icarus image without its extension. The model now names `ardelt_cosim.vvp`.
+- **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit is now 58 minutes, within the bench's 60.
+
+## Block benches
+
+- **The clock bench gave no figures under signoff.** Its supply-current window ended after the last time point, which signoff refuses. The transient now runs to 33 us.
+- **The unresolved-comparison bench gave no figures under signoff.** Its crossing measures find nothing when D does not move, which is the expected case, and signoff voids a run on a failed measure. The bench lists them in may_fail.
 
 ## Noise bench
 

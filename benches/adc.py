@@ -1,7 +1,6 @@
 import os
 import shutil
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,9 +12,7 @@ PERIOD = 7.8125e-6
 RAMP = 100e-6
 STOP = float(os.environ.get("ARDELT_STOP", 4.45e-3))
 STEP = 10e-9
-# A run that stops with a time step too small is repeated with other integration settings (see doc/failures.md):
-# integration method, trtol and maximum step.
-ATTEMPTS = [("gear", 7, 40e-9), ("trap", 1, 40e-9), ("gear", 7, 37e-9), ("trap", 1, 37e-9)]
+MAXSTEP = 40e-9
 INPUTS = [0.0, 0.4, -0.4]
 CALIBRATION_INPUT = 0.4
 TOLERANCE = 0.05
@@ -63,12 +60,14 @@ Xadc vinp vinn vref clk ready {codes} vdd 0 ardelt
 Aready [ready] [ready_monitor] ready_bridge
 .model ready_bridge dac_bridge(out_low=0 out_high=1)
 
-.option method={method} reltol=1e-3
+* chgtol sized to the femtofarad nodes of the comparator and the switch logic, whose charge
+* the default of 1e-14 C left out of the time-step control
+.option method=gear reltol=1e-3 chgtol=1e-16
 .tran {step} {stop} 0 {maxstep}
 
 .control
-* XSPICE devices would otherwise force trtol to 1 for the whole circuit
-set xtrtol={xtrtol}
+* trtol 1, the XSPICE default, stated: at 7 the Newton iterations left the rails at most clock edges
+set xtrtol=1
 save v(vdd) i(Vsupply) v(ready_monitor) v(vinp) v(vinn)
 run
 * a failed meas keeps these values, which the script takes for missing
@@ -88,14 +87,14 @@ eprint {logic} {codes}
 """
 
 
-def write_deck(environment, folder, method, trtol, maxstep, name):
+def write_deck(environment, folder):
     deck = DECK.format(
         header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
         root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
         rate=1 / PERIOD, calibration=CALIBRATION_INPUT, first=INPUTS[0], second=INPUTS[1],
         third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
-        step=STEP, stop=STOP, maxstep=maxstep, xtrtol=trtol, method=method)
-    path = Path(folder) / f"{name}.sp"
+        step=STEP, stop=STOP, maxstep=MAXSTEP)
+    path = Path(folder) / "adc.sp"
     path.write_text(deck)
     return path
 
@@ -161,18 +160,9 @@ def main():
         raise spice.SimulationError(f"{vvp} is missing, run make first")
     shutil.copy(vvp, folder / vvp.name)
     spice.write_spiceinit(folder)
-    deadline = time.monotonic() + float(os.environ.get("ARDELT_TIMEOUT", 3480))
-    for attempt, (method, trtol, maxstep) in enumerate(ATTEMPTS, start=1):
-        deck = write_deck(environment, folder, method, trtol, maxstep, f"adc_{attempt}")
-        try:
-            log = spice.run_ngspice(deck, folder, timeout=max(deadline - time.monotonic(), 1))
-            break
-        except spice.StepTooSmall as stop:
-            print(f"attempt {attempt} ({method}, trtol {trtol}, tmax {maxstep:g}): {stop}", file=sys.stderr)
-    else:
-        raise spice.SimulationError(f"every one of {len(ATTEMPTS)} attempts stopped with a time step too small")
-    results = {"attempts": attempt}
-    results.update(measure(log, float(os.environ.get("SIGNOFF_VREF", 0.5))))
+    deck = write_deck(environment, folder)
+    log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 10680)))
+    results = measure(log, float(os.environ.get("SIGNOFF_VREF", 0.5)))
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

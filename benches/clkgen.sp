@@ -4,7 +4,8 @@ ardelt clock generator: phase widths, non-overlap and early-to-late spacing
 .include ../analog/ardelt_sc2.spice
 
 * SUPPLIES
-VDD vdd 0 {vdd}
+* ramped, since at ss the operating point at full supply fails gmin and source stepping
+VDD vdd 0 pwl(0 0 0.5u {vdd})
 VREF vref 0 {vref}
 
 * CLOCK THROUGH A KIT INVERTER
@@ -35,15 +36,15 @@ run
 * MEASUREMENTS
 * edges after the first whole period
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
-meas tran ph1_rise when v(ph1)=$&vh rise=2
-meas tran ph1_fall when v(ph1)=$&vh fall=3
-meas tran ph1d_fall when v(ph1d)=$&vh fall=3
-meas tran ph2_rise when v(ph2)=$&vh rise=3
-meas tran ph2_fall when v(ph2)=$&vh fall=2
-meas tran ph2_rise2 when v(ph2)=$&vh rise=2
-meas tran ph2d_fall when v(ph2d)=$&vh fall=2
-meas tran strobe_fall when v(strobe)=$&vh fall=3
-meas tran ckl_rise when v(ckl)=$&vh rise=3
+meas tran ph1_rise when v(ph1)=$&vh rise=1 td=12u
+meas tran ph1_fall when v(ph1)=$&vh fall=1 td=16u
+meas tran ph1d_fall when v(ph1d)=$&vh fall=1 td=16u
+meas tran ph2_rise when v(ph2)=$&vh rise=1 td=16u
+meas tran ph2_fall when v(ph2)=$&vh fall=1 td=12u
+meas tran ph2_rise2 when v(ph2)=$&vh rise=1 td=8.5u
+meas tran ph2d_fall when v(ph2d)=$&vh fall=1 td=12u
+meas tran strobe_fall when v(strobe)=$&vh fall=1 td=16u
+meas tran ckl_rise when v(ckl)=$&vh rise=1 td=16u
 meas tran supply avg i(VDD) from=8.8125u to=32.25u
 let gap12 = ph2_rise - ph1d_fall
 let gap21 = ph1_rise - ph2d_fall

@@ -6,8 +6,9 @@ ardelt comparator: decision time, sign, reset hold, no overlap of D and DB
 
 * SUPPLIES
 * the comparator has its own source, so its current is measured alone
-VDD vdd 0 {vdd}
-VCOMP vddcomp 0 {vdd}
+* ramped, since at ss the operating point at full supply fails gmin and source stepping
+VDD vdd 0 pwl(0 0 0.5u {vdd})
+VCOMP vddcomp 0 pwl(0 0 0.5u {vdd})
 VREF vref 0 {vref}
 
 * CLOCK THROUGH A KIT INVERTER
@@ -78,8 +79,8 @@ while k lt 13
   let nf = k + 2
   let ts = 0
   let tf = 0
-  meas tran ts when v(strobe)=$&vh rise=$&n
-  meas tran tf when v(strobe)=$&vh fall=$&nf
+  meas tran ts when v(strobe)=$&vh rise=$&n td=0.6u
+  meas tran tf when v(strobe)=$&vh fall=$&nf td=0.6u
   let dend = 0
   meas tran dend find v(d) at=$&tf
   if judged[k] gt 0.5
@@ -107,14 +108,14 @@ while k lt 13
   let k = k + 1
 end
 
-* both high at any time point
-let both = (v(d) gt vh) * (v(db) gt vh)
+* both high at any time point after the ramp
+let both = (v(d) gt vh) * (v(db) gt vh) * (time gt 0.6u)
 let both_count = mean(both)*length(both)
 
 * D through both reset intervals, after the buffer and latch have acted
 let dmin1 = 0
 let dmin2 = 0
-meas tran dmin1 min v(d) from=0.2u to=25.9375u
+meas tran dmin1 min v(d) from=0.6u to=25.9375u
 meas tran dmin2 min v(d) from=80.845u to=96.25u
 let held = (dmin1 gt vh) * (dmin2 gt vh)
 

@@ -5,8 +5,9 @@ ardelt comparator: a 10 uV or tied input keeps D or moves it cleanly, never D = 
 .include ../analog/ardelt_sc2.spice
 
 * SUPPLIES
-VDD vdd 0 {vdd}
-VCOMP vddcomp 0 {vdd}
+* ramped, since at ss the operating point at full supply fails gmin and source stepping
+VDD vdd 0 pwl(0 0 0.5u {vdd})
+VCOMP vddcomp 0 pwl(0 0 0.5u {vdd})
 VREF vref 0 {vref}
 
 * CLOCK THROUGH A KIT INVERTER
@@ -75,9 +76,9 @@ while j lt 4
   let ts = 0
   let tf = 0
   let tnext = 0
-  meas tran ts when v(strobe)=$&vh rise=$&n
-  meas tran tf when v(strobe)=$&vh fall=$&nf
-  meas tran tnext when v(strobe)=$&vh rise=$&nn
+  meas tran ts when v(strobe)=$&vh rise=$&n td=0.6u
+  meas tran tf when v(strobe)=$&vh fall=$&nf td=0.6u
+  meas tran tnext when v(strobe)=$&vh rise=$&nn td=0.6u
   let tend = tnext - 10e-9
   let dstart = 0
   meas tran dstart find v(d) at=$&ts
@@ -136,8 +137,8 @@ while j lt 4
   let j = j + 1
 end
 
-* both high at any time point
-let both = (v(d) gt vh) * (v(db) gt vh)
+* both high at any time point after the ramp
+let both = (v(d) gt vh) * (v(db) gt vh) * (time gt 0.6u)
 let both_count = mean(both)*length(both)
 
 let decision_ns = worst*1e9

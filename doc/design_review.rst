@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - The logic had no clock. CKL was not in the d_cosim input vector, so BIAS_OK was never synchronised and READY never rose.
      - high
      - The input vector is {ckl, bias_ok, d}, with CKL through its own adc_bridge.
-     - adc bench, rows function_tt and function (met at ff; open at tt and ss, where the runs stop on a NaN in the device evaluation)
+     - adc bench, rows function_tt and function
    * - 2
      - An adc_bridge with two thresholds passes an unknown state, and a 0, X, 1 edge clocks every flip-flop twice, so each decision would be counted twice.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - The whole-converter run had no time budget, and a transient without a maximum step takes a point every tstep.
      - medium
      - The bench sets tstep and tmax, and the run time of each corner is recorded.
-     - adc bench run times, recorded with each landing; the plan's 25 minutes a run is missed
+     - adc bench run times, recorded with each landing; the plan's 25 minutes a run is missed, as a run at tt takes 102 minutes
    * - 8
      - q = 2r - 8384 is always even, so the lowest code bit never moved.
      - low
@@ -56,17 +56,17 @@ The plan was reviewed before design work by reading the specification and the pl
      - The DAC sign was not stated, and the usual habit would give positive feedback.
      - low
      - D = 1 drives the VINP-side DAC plate to VREF in both integrators, and D = 1 when x2 > 0.
-     - adc bench codes at +0.4 V and -0.4 V, row transfer_error (met at ff and ss where runs completed; open at tt)
+     - adc bench codes at +0.4 V and -0.4 V, row transfer_error
    * - 10
      - BIAS_OK can rise early in the supply ramp, which would start calibration before the supply has settled.
      - low
      - The sequencer waits 16 clocks after the synchronised BIAS_OK.
-     - adc bench, row first_code_time (met at ff and ss where runs completed; open at tt)
+     - adc bench, row first_code_time
    * - 11
      - A bench that holds the input at 0 V during calibration passes with a calibration short that never closes, since the calibration frame then converts the applied 0 V.
      - high
      - The adc bench applies +0.4 V from the supply ramp to the end of the calibration frame and 0 V from the first conversion, so a short that leaks VINP moves every calibrated code.
-     - adc bench, rows residual_offset and function (met at ff and ss where runs completed; open at tt); a run with a broken short has not been made
+     - adc bench, rows residual_offset and function; a run with a broken short has not been made
    * - 12
      - The OTA decks covered only the PH1 and PH2 states, while the reset state closes the loop around the OTA with a feedback factor of 1 and the full load.
      - medium

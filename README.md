@@ -19,16 +19,21 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads, none from an extracted layout or the model, which are not built yet. The block rows come from the CI run of commit a67c93a (`signoff run signoff/ardelt.toml` in a clean clone), each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. The whole-converter rows come from the runs that completed in the CI run of a67c93a: ff with mismatch sample 1 and ss with mismatch sample 2, on its second attempt. The CI run of ab28138 completed the same two runs, with the same figures. The other runs, both at tt among them, stopped on a NaN in the device evaluation (doc/failures.md), so the whole-converter rows are open in signoff/pending.
+All figures below are from the schematic with estimated wire loads, none from an extracted layout or the model, which are not built yet.
+
+- The whole-converter rows come from `signoff sim signoff/ardelt.toml adc --corner tt --samples 2`, both mismatch samples, on this design.
+- The clock generator and comparator rows come from `signoff sim` of the clkgen, comp and comp_unresolved benches at tt, ss and ff on this clock generator.
+- The amplifier, bias and noise rows come from the CI run of commit a67c93a (`signoff run signoff/ardelt.toml` in a clean clone), each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. These blocks have not changed since.
 
 | figure | result | limit | where |
 |---|---|---|---|
-| calibrated conversions within 50 mV | 3 of 3 (codes 0, 3247, -3246 at ff; -1, 3253, -3255 at ss) | 3 | ff sample 1, ss sample 2 |
-| residual offset | 0 mV at ff, 0.12 mV at ss | 1 mV | ff sample 1, ss sample 2 |
-| raw offset | 0.98 mV at ff, -2.95 mV at ss | reported | ff sample 1, ss sample 2 |
-| transfer error at -0.4, 0, +0.4 V | 0.64 mV at ff, 0.47 mV at ss | 10 mV | ff sample 1, ss sample 2 |
-| first calibrated code | 2.18 ms at ff, 2.21 ms at ss | 2.5 ms | ff sample 1, ss sample 2 |
-| VDD power over a conversion | 5.9 uW at ff (1.32 V, 85 °C), 2.0 uW at ss (1.08 V, -40 °C) | 12 uW at tt | not measured at tt |
+| calibrated conversions within 50 mV | 3 of 3 (codes 0, 3254, -3251 and 0, 3251, -3253) | 3 | tt, samples 1 and 2 |
+| residual offset | 0 mV | 1 mV | tt, both samples |
+| raw offset | 1.11 mV and -3.08 mV | reported | tt, samples 1 and 2 |
+| transfer error at -0.4, 0, +0.4 V | 0.34 mV | 10 mV | tt, sample 1 |
+| first calibrated code | 2.19 ms | 2.5 ms | tt, both samples |
+| VDD power over a conversion | 3.67 uW | 12 uW | tt, sample 1 |
+| decisions decoded by the bench against CODE | 0 mismatches | 0 | tt, both samples |
 | OTA1 phase margin, worst of PH1, PH2 and reset | 64.5° | 60° | ff, 85 °C |
 | OTA1 common-mode loop phase margin | 87.6° | 45° | ff, 85 °C |
 | OTA1 DC gain | 73.3 to 90.9 dB | reported | ff 85 °C to ff -40 °C |
@@ -37,13 +42,15 @@ All figures below are from the schematic with estimated wire loads, none from an
 | OTA2 DC gain | 73.8 to 90.8 dB | reported | ff 85 °C to ff -40 °C |
 | bias start from the 100 us ramp | 60.5 us | 200 us | ss, -40 °C |
 | input-referred noise per conversion | 74.7 uV | 120 uV | ff (62.5 uV amplifier, 40.9 uV sampled kT/C) |
-| clock non-overlap | 15.4 to 17.3 ns | 5 to 100 ns | ff to ss |
+| clock non-overlap | 12.0 to 22.6 ns | 5 to 100 ns | ff to ss |
 | clock phase width | 3.88 us | 3.7 us | ss |
-| early-to-late spacing | 5.25 ns | 2 ns | ff |
-| comparator decision at 1 mV | 7.6 ns | 1000 ns | ss |
+| early-to-late spacing | 3.78 ns | 2 ns | ff |
+| comparator decision at 1 mV | 7.55 ns | 1000 ns | ss |
 | comparator at 10 uV, D and DB both high | 0 | 0 | ss, -40 °C |
 
-Supply currents at tt from the block benches of the same CI run: OTA1 1.46 uA, OTA2 0.73 uA, bias 0.47 uA, clock generator with the switch loads 0.14 uA, comparator 9 nA.
+At ss and ff the whole-converter rows of this design are judged by the CI run of each landing and are not repeated here. With the earlier clock generator, the CI run of a67c93a gave 3 of 3 conversions, 0.64 and 0.47 mV transfer error and 2.18 and 2.21 ms to the first code at ff and ss, where its runs completed.
+
+Supply currents at tt: OTA1 1.46 uA, OTA2 0.73 uA, bias 0.47 uA and comparator 9 nA from the block benches of the CI run of a67c93a, and the clock generator with the switch loads 0.14 uA from the clkgen bench on this clock generator.
 
 ## Ports
 
@@ -77,4 +84,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, 
 | `make sim` | builds the logic and runs one whole conversion sequence at tt |
 | `make check` | builds the logic, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and calls `make check`. A whole-converter run took 32 minutes of one idle core at ff (a hand run without mismatch) and is allowed 58 minutes with its repeats; no tt run has completed yet. The last whole `make check` (the CI run of ab28138) took 58 minutes on eight cores.
+`.ci/run` installs the Python packages and calls `make check`. A whole-converter run at tt took 102 minutes, with both mismatch samples running side by side on two cores of an otherwise idle machine (`signoff sim signoff/ardelt.toml adc --corner tt --samples 2 -j 2`), and is allowed 178 minutes. A 10-clock run at ss took one minute. `make sim` prints nothing until its run ends.

@@ -21,12 +21,9 @@ XMn1d N1 PH2D N1M VDD sg13_lv_pmos w=1u l=0.13u
 XCn1 N1 VSS cap_cmim w=2u l=2u
 
 * non-overlap delay
-* Five starved inverters, each loaded by a MIM capacitor and driving the next
-* directly, about 15 ns in all at tt. Long devices with their gates on the rails set the
-* current, so the input's edge couples into the load through a minimum gate-drain
-* overlap only and every load swings between the rails. Plain long-channel inverters
-* overshot the rails by up to 0.43 V, and minimum inverters between the stages made
-* edges too fast for the simulator (see the input buffer).
+* Five starved inverters into MIM loads, about 15 ns in all at tt. The long devices
+* sit with their gates on the rails, so an input edge couples into the load through
+* a minimum overlap only and no delay node overshoots the rails.
 XMss11n S1A N1 S1AN VSS sg13_lv_nmos w=0.3u l=0.13u
 * 6 um sets about 3 ns a stage with 4 x 4 um of MIM at tt
 XMrs11n S1AN VDD VSS VSS sg13_lv_nmos w=0.3u l=6u

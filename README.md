@@ -21,19 +21,18 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 All figures below are from the schematic with estimated wire loads, none from an extracted layout or the model, which are not built yet.
 
-- The whole-converter rows come from `signoff sim signoff/ardelt.toml adc --corner tt --samples 2`, both mismatch samples, on this design.
-- The clock generator and comparator rows come from `signoff sim` of the clkgen, comp and comp_unresolved benches at tt, ss and ff on this clock generator.
-- The amplifier, bias and noise rows come from the CI run of commit a67c93a (`signoff run signoff/ardelt.toml` in a clean clone), each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. These blocks have not changed since.
+- The whole-converter, clock generator and comparator rows come from the CI run of commit e9fdb9e (`.ci/run` in a clean clone with an empty HOME), on both mismatch samples at tt, ss and ff for the whole converter.
+- The amplifier, bias and noise rows come from the CI run of commit a67c93a, each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. These blocks have not changed since, and the CI run of e9fdb9e gave the same phase margins, start-up time and noise.
 
 | figure | result | limit | where |
 |---|---|---|---|
-| calibrated conversions within 50 mV | 3 of 3 (codes 0, 3254, -3251 and 0, 3251, -3253) | 3 | tt, samples 1 and 2 |
-| residual offset | 0 mV | 1 mV | tt, both samples |
-| raw offset | 1.11 mV and -3.08 mV | reported | tt, samples 1 and 2 |
-| transfer error at -0.4, 0, +0.4 V | 0.34 mV | 10 mV | tt, sample 1 |
-| first calibrated code | 2.19 ms | 2.5 ms | tt, both samples |
-| VDD power over a conversion | 3.67 uW | 12 uW | tt, sample 1 |
-| decisions decoded by the bench against CODE | 0 mismatches | 0 | tt, both samples |
+| calibrated conversions within 50 mV | 3 of 3 in all six runs | 3 | tt, ss and ff, samples 1 and 2 |
+| residual offset | 0.12 mV | 1 mV | ss, sample 1 |
+| raw offset | -3.44 to 1.23 mV | reported | ff sample 2 to ss sample 1 |
+| transfer error at -0.4, 0, +0.4 V | 0.52 mV | 10 mV | ss, sample 1 |
+| first calibrated code | 2.21 ms | 2.5 ms | ss, sample 2 |
+| VDD power over a conversion | 3.67 uW at tt (5.93 uW at ff, 2.33 uW at ss) | 12 uW at tt | tt, sample 1 |
+| decisions decoded by the bench against CODE | 0 mismatches | 0 | all six runs |
 | OTA1 phase margin, worst of PH1, PH2 and reset | 64.5° | 60° | ff, 85 °C |
 | OTA1 common-mode loop phase margin | 87.6° | 45° | ff, 85 °C |
 | OTA1 DC gain | 73.3 to 90.9 dB | reported | ff 85 °C to ff -40 °C |
@@ -48,9 +47,9 @@ All figures below are from the schematic with estimated wire loads, none from an
 | comparator decision at 1 mV | 7.55 ns | 1000 ns | ss |
 | comparator at 10 uV, D and DB both high | 0 | 0 | ss, -40 °C |
 
-At ss and ff the whole-converter rows of this design are judged by the CI run of each landing and are not repeated here. With the earlier clock generator, the CI run of a67c93a gave 3 of 3 conversions, 0.64 and 0.47 mV transfer error and 2.18 and 2.21 ms to the first code at ff and ss, where its runs completed.
+The calibrated codes at 0, +0.4 and -0.4 V were 0, 3254, -3251 and 0, 3251, -3253 at tt, 1, 3251, -3247 and -1, 3248, -3250 at ss, and 0, 3255, -3254 and -1, 3252, -3254 at ff (samples 1 and 2).
 
-Supply currents at tt: OTA1 1.46 uA, OTA2 0.73 uA, bias 0.47 uA and comparator 9 nA from the block benches of the CI run of a67c93a, and the clock generator with the switch loads 0.14 uA from the clkgen bench on this clock generator.
+Supply currents at tt: OTA1 1.46 uA, OTA2 0.73 uA, bias 0.47 uA and comparator 9 nA from the block benches of the CI run of a67c93a, and the clock generator with the switch loads 0.14 uA from the clkgen bench run by `signoff sim signoff/ardelt.toml clkgen --corner tt` on this clock generator.
 
 ## Ports
 
@@ -84,4 +83,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, 
 | `make sim` | builds the logic and runs one whole conversion sequence at tt |
 | `make check` | builds the logic, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and calls `make check`. A whole-converter run at tt took 102 minutes, with both mismatch samples running side by side on two cores of an otherwise idle machine (`signoff sim signoff/ardelt.toml adc --corner tt --samples 2 -j 2`), and is allowed 178 minutes. A 10-clock run at ss took one minute. `make sim` prints nothing until its run ends.
+`.ci/run` installs the Python packages and calls `make check`. In the CI run of e9fdb9e the six whole-converter runs took 97 to 114 minutes each, all at once on eight cores, and the whole `.ci/run` took 115 minutes. Each run is allowed 178 minutes. `make sim` prints nothing until its run ends, which took 102 minutes at tt (`signoff sim signoff/ardelt.toml adc --corner tt --samples 2 -j 2` on an otherwise idle machine).

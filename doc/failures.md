@@ -35,12 +35,12 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The run stalled at its first nanosecond.** The bench's frame counter compared the logic outputs with half of VDD while both were near zero, so it toggled on numerical noise. It now compares with a fixed 0.5 V.
 - **Runs stopped with a time step too small.** Most runs at ss, and some at tt and ff, stopped 30 to 100 ns after a clock edge, some within the first 0.1 ms and some after more than 1 ms, and no solver or option setting cured it. ngspice gave the node voltages at the stop as NaN. To name the device we compiled a copy of the kit's PSP103 with openvaf in a scratch folder outside the project, never used for sign-off, that printed the instance and its terminal voltages whenever one of them left ±4 V or a current was not finite. No device returned NaN at a physical bias. Within single time steps the Newton iterates left the rails by volts, at 95 time points in the first 100 us of the ss reproducer (sample 2, Gear, trtol 7), at most clock edges, and mostly came back. Where one did not, it grew past 1e4 V within the step, until the currents of the comparator's latch (xadc.xcomparator.xmlnn) or, in an earlier run, the junction current of the RST buffer's NMOS (xadc.xrstbuffer.xn1) overflowed. The kit's MOS model has no voltage limiting, and ngspice starts a retry of a device compiled through OSDI from the last iterate, not from the accepted point, so every smaller step failed as well. itl4 = 100 stopped at the same time point as itl4 = 10 (429.749 us at ss, sample 2), so the step diverges rather than converging slowly.
 - **Where the iterates left the rails.** The first device out at each event was in the clock generator's delay stages at first, then in the comparator during regeneration and in the logic that gates D with PH2D in both switch networks. The delay stages were long-channel inverters (W 0.3 um, L 10 um and 4 um) into MIM capacitors, whose channel capacitance coupled each input edge onto the delay node, so the nodes overshot the rails (S1 sat 70 mV above VDD where the earlier ss reproducer stopped at 132.87 us) and fed edges of about 15 ns into minimum inverters. Plain L = 2 um stages overshot by up to 0.43 V at ff, and three of six whole runs with them still stopped, at 43 us, 234 us and 875 us.
-- **Fix in the clock generator.** The delay stages are now starved inverters (minimum switching devices in series with long devices whose gates sit on the rails) into 4 x 4 um MIM loads, each driving the next directly, and the input buffer and the two gates carry 2 x 2 um MIM, so no clock node has edges of a few tens of picoseconds on about 1 fF. Every delay node stays within 15 mV of the rails at ff, 85 °C. A first form of this fix, with a minimum inverter after each starved stage, gave the 95 time points above at trtol 7, and four of six whole runs with it stopped (we ended the other two); the present form gave 60.
+- **Fix in the clock generator.** The delay stages are now starved inverters (minimum switching devices in series with long devices whose gates sit on the rails) into 4 x 4 um MIM loads, each driving the next directly, and the input buffer and the two gates carry 2 x 2 um MIM, so no clock node has edges of a few tens of picoseconds on about 1 fF. Every delay node stayed within 15 mV of the rails in a clkgen bench run at ff, 85 °C. A first form of this fix, with a minimum inverter after each starved stage, gave the 95 time points above at trtol 7, and four of six whole runs with it stopped (we ended the other two); the present form gave 60.
 - **Fix in the time-step control.** The time step follows the local dynamics, so slower nodes alone do not help: a larger step follows them. With trtol 1, the XSPICE default, the count fell to 23 in the first 400 us, and with chgtol = 1e-16 C in place of 1e-14 C, which left the charge of femtofarad nodes out of the truncation error, to none, at 2.3 times the run time of trtol 1 alone. trtol 1 with the default chgtol still stopped at ss (sample 2, 429.7 us) and tt (sample 1, 929.7 us). Not cured, in counts for the first 400 us: 8 fF or 27 fF on the comparator's XP and XN (22 and 30), on XP, XN, YP and YN (24), on STROBE (23), on D and DB (32), 2 fF on every stack node (10), a breakpoint every 2 ns for 120 ns after each clock edge (19), reltol 1e-4 (1, at 1.8 times the run time) and chgtol 1e-15 C (3). The bench runs once with one setting, Gear at trtol 1 and chgtol 1e-16 C with a 40 ns maximum step, where it used to repeat a stopped run with other settings.
 - **The clock and comparator benches did not start at ss.** Once the delays had several stages, the operating point at full supply failed gmin and source stepping at ss, and the comparator bench found none at all. The benches now ramp VDD from zero in 0.5 us, as the whole-converter bench does, and count strobes and overlaps from 0.6 us.
 
 - **The logic did not load.** d_cosim reported that it could not open its input file when sim_args named the Icarus image without its extension. The model now names `ardelt_cosim.vvp`.
-- **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made a run at tt take 102 minutes, so the limit is now 178 minutes, within the bench's 180.
+- **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made the runs take 97 to 114 minutes in the CI run of e9fdb9e, so the limit is now 178 minutes, within the bench's 180.
 
 ## Block benches
 

@@ -21,8 +21,12 @@ Ainputs [CKL BIAS_OK D] [ckl_digital bias_ok_digital d_digital] ardelt_input_bri
 .model ardelt_input_bridge adc_bridge(in_low=0.5 in_high=0.5)
 Alogic [ckl_digital bias_ok_digital d_digital] [rst_digital cal_digital READY CODE_15 CODE_14 CODE_13 CODE_12 CODE_11 CODE_10 CODE_9 CODE_8 CODE_7 CODE_6 CODE_5 CODE_4 CODE_3 CODE_2 CODE_1 CODE_0 ] ardelt_logic_cosim
 .model ardelt_logic_cosim d_cosim simulation="ivlng" sim_args=["ardelt_cosim.vvp"]
-Aoutputs [rst_digital cal_digital] [RSTL CALL] ardelt_output_bridge
-.model ardelt_output_bridge dac_bridge(out_low=0 out_high=1.2)
+Aoutputs [rst_digital cal_digital] [rst_level cal_level] ardelt_output_bridge
+.model ardelt_output_bridge dac_bridge(out_low=0 out_high=1)
+
+* logic outputs swing to VDD, through the supply ramp and at every corner
+Brstlevel RSTL VSS V = v(rst_level)*v(VDD, VSS)
+Bcallevel CALL VSS V = v(cal_level)*v(VDD, VSS)
 
 * kit buffers give RST and CAL real edges from VDD
 Xrstbuffer RST RSTL VDD VSS sg13g2_buf_1

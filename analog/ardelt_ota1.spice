@@ -42,11 +42,12 @@ XMdrvp CASP FIRSTP VSS VSS sg13_lv_nmos w=2u l=1u
 XMdrvn CASN FIRSTN VSS VSS sg13_lv_nmos w=2u l=1u
 
 * COMPENSATION
-* 340 fF Miller capacitors; 275 kohm (about 2.5/gm of the second stage) puts the zero in the left half plane
-XCcp OUTP ZEROP cap_cmim w=15.06u l=15.06u
-XCcn OUTN ZERON cap_cmim w=15.06u l=15.06u
-XRzp ZEROP FIRSTP VSS rppd w=0.5u l=88u b=5
-XRzn ZERON FIRSTN VSS rppd w=0.5u l=88u b=5
+* 408 fF Miller capacitors and about 340 kohm (3/gm of the second stage), sized on the extracted cell,
+* whose 50 to 60 fF on the summing and first-stage nodes took 12 degrees at ff, 85 C
+XCcp OUTP ZEROP cap_cmim w=16.5u l=16.5u
+XCcn OUTN ZERON cap_cmim w=16.5u l=16.5u
+XRzp ZEROP FIRSTP VSS rppd w=0.5u l=110u b=5
+XRzn ZERON FIRSTN VSS rppd w=0.5u l=110u b=5
 
 * COMMON-MODE SENSE
 * 40 fF sense capacitors hold the output common mode on CMS

@@ -116,19 +116,4 @@ XCi2c XN FBN cap_cmim w=9.08u l=9.08u
 XCi2d XN FBN cap_cmim w=9.08u l=9.08u
 XCi2e XN FBN cap_cmim w=9.08u l=9.08u
 XCi2f XN FBN cap_cmim w=9.08u l=9.08u
-
-* WIRE LOADS
-* Estimates until extraction: bottom plates 4 % of their capacitor, routed nets 2 fF, summing nodes 5 fF.
-Cwlsp LSP VSS 10f
-Cwlsn LSN VSS 10f
-Cwlrp LRP VSS 10f
-Cwlrn LRN VSS 10f
-Cwfbp FBP VSS 30f
-Cwfbn FBN VSS 30f
-Cwrpp RPP VSS 4f
-Cwrpn RPN VSS 4f
-Cwxp XP VSS 5f
-Cwxn XN VSS 5f
-Cwinp VINP VSS 2f
-Cwinn VINN VSS 2f
 .ends ardelt_sc1

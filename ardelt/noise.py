@@ -52,7 +52,7 @@ def sampled_ktc(capacitance, temperature, weights):
     return 8 * BOLTZMANN * temperature / capacitance * np.sum(weights ** 2)
 
 
-# AMPLIFIER SHARE OF A .noise RUN
+# DEVICE SHARE OF A .noise RUN
 
 # Gate and junction currents are left out: on the summing node the bench's DC path turns them
 # into a low-frequency voltage that a reset conversion never integrates for longer than a frame.
@@ -60,7 +60,7 @@ KEPT = ("_flicker", "_idid", "_ididedge", "_rgate", "_rdrain", "_rsource", "_rbu
         "_rjuns", "_rwell", "_thermal", "_1overf")
 
 
-def amplifier_density(vectors, instance):
+def device_density(vectors, instance):
     """Output density (V^2/Hz) of the device noise components inside one instance."""
     total = None
     for name, values in vectors.items():

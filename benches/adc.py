@@ -1,6 +1,8 @@
 import os
 import shutil
 import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,7 +14,22 @@ PERIOD = 7.8125e-6
 RAMP = 100e-6
 STOP = float(os.environ.get("ARDELT_STOP", 4.45e-3))
 STEP = 10e-9
-MAXSTEP = 40e-9
+
+
+class Solver:
+    """Time-step settings: one set through the supply ramp, another from SWITCH to the end."""
+
+    def __init__(self, ramp, run, switch=120e-6, maxstep=1e-6):
+        self.ramp = ramp
+        self.run = run
+        self.switch = switch
+        self.maxstep = maxstep
+
+
+# Gear with tight charge control through the supply ramp, where looser settings stopped, then
+# reltol 2e-3 and chgtol 1e-15, whose decisions and states matched a 40 ns run at 1e-3 and 1e-16.
+SOLVER = Solver(ramp="method=gear reltol=1e-3 chgtol=1e-16",
+                run="method=gear reltol=2e-3 chgtol=1e-15")
 INPUTS = [0.0, 0.4, -0.4]
 CALIBRATION_INPUT = 0.4
 TOLERANCE = 0.05
@@ -22,7 +39,6 @@ LOGIC_NODES = ["xadc.ckl_digital", "xadc.d_digital", "xadc.rst_digital", "xadc.c
 DECK = """ardelt whole converter: supply ramp, calibration at +0.4 V, conversions at 0, +0.4 and -0.4 V
 .include {header}
 .include {netlist}
-.include {root}/analog/ardelt_integ1.spice
 .include {root}/analog/ardelt.spice
 
 * SUPPLY AND REFERENCE
@@ -62,14 +78,19 @@ Aready [ready] [ready_monitor] ready_bridge
 
 * chgtol sized to the femtofarad nodes of the comparator and the switch logic, whose charge
 * the default of 1e-14 C left out of the time-step control
-.option method=gear reltol=1e-3 chgtol=1e-16
+.option {ramp_solver}
 .tran {step} {stop} 0 {maxstep}
 
 .control
 * trtol 1, the XSPICE default, stated: at 7 the Newton iterations left the rails at most clock edges
 set xtrtol=1
-save v(vdd) i(Vsupply) v(ready_monitor) v(vinp) v(vinn)
+save v(vdd) i(Vsupply) v(ready_monitor) v(vinp) v(vinn) {state_nodes}
+stop when time > {switch}
 run
+delete all
+option {run_solver}
+resume
+{state_print}
 * a failed meas keeps these values, which the script takes for missing
 let ready2 = -1
 let ready3 = -1
@@ -87,14 +108,20 @@ eprint {logic} {codes}
 """
 
 
-def write_deck(environment, folder):
+def write_deck(environment, folder, stop=STOP, solver=SOLVER, states=False, name="adc"):
+    """The whole-converter deck; with states, it also writes x1 and x2 at every point to states.txt."""
+    state_nodes = "v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n)" if states else ""
+    state_print = ("wrdata states.txt v(xadc.o1p)-v(xadc.o1n) v(xadc.o2p)-v(xadc.o2n)"
+                   if states else "")
     deck = DECK.format(
         header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
         root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
         rate=1 / PERIOD, calibration=CALIBRATION_INPUT, first=INPUTS[0], second=INPUTS[1],
         third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
-        step=STEP, stop=STOP, maxstep=MAXSTEP)
-    path = Path(folder) / "adc.sp"
+        step=STEP, stop=stop, maxstep=solver.maxstep, ramp_solver=solver.ramp,
+        run_solver=solver.run, switch=solver.switch, state_nodes=state_nodes,
+        state_print=state_print)
+    path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     return path
 
@@ -152,6 +179,23 @@ def measure(log, vref):
     return results
 
 
+# PROGRESS
+
+def report_progress(messages, corner, finished, interval=60):
+    """Prints the simulated time that the logic wrapper last wrote to ngspice's standard error."""
+    started = time.monotonic()
+    while not finished.wait(interval):
+        reached = "0"
+        if messages.exists():
+            lines = [line for line in messages.read_text(errors="replace").splitlines()
+                     if line.startswith("ardelt: ")]
+            if lines:
+                reached = lines[-1].split()[1]
+        minutes = (time.monotonic() - started) / 60
+        print(f"adc {corner}: {reached} of {1e3 * STOP:.3f} ms simulated after {minutes:.0f} min",
+              file=sys.stderr, flush=True)
+
+
 def main():
     environment = spice.signoff_environment()
     folder = Path(environment["SIGNOFF_DIR"])
@@ -161,7 +205,14 @@ def main():
     shutil.copy(vvp, folder / vvp.name)
     spice.write_spiceinit(folder)
     deck = write_deck(environment, folder)
-    log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 10680)))
+    finished = threading.Event()
+    reporter = threading.Thread(target=report_progress, daemon=True,
+                                args=(folder / "adc.err", environment["SIGNOFF_CORNER"], finished))
+    reporter.start()
+    try:
+        log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 7080)))
+    finally:
+        finished.set()
     results = measure(log, float(os.environ.get("SIGNOFF_VREF", 0.5)))
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

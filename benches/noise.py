@@ -17,7 +17,6 @@ MIM_DENSITY = 1.5e-15 / 1e-12      # F per m^2, the kit's cap_cmim
 DECK = """ardelt first integrator: output noise in the integrating phase
 .include {header}
 .include {netlist}
-.include {root}/analog/ardelt_integ1.spice
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {{vdd}}
@@ -67,25 +66,32 @@ write {spectrum}
 """
 
 
-def subcircuit_capacitors(netlist_text, subcircuit):
-    """Capacitance of each cap_cmim instance of a subcircuit, by instance name, from the area."""
-    body = re.search(rf"^\.subckt\s+{subcircuit}\b(.*?)^\.ends", netlist_text,
-                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not body:
-        raise spice.SimulationError(f"{subcircuit} is not in the netlist")
-    capacitors = {}
-    for line in body.group(1).splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[3].lower() == "cap_cmim":
-            sizes = dict(re.findall(r"(\w+)=([0-9.eE+-]+)u", line))
-            capacitors[fields[0]] = float(sizes["w"]) * float(sizes["l"]) * 1e-12 * MIM_DENSITY
-    return capacitors
+def net_capacitance(netlist_text, first, second, subcircuits=("ardelt_integ1", "ardelt_sc1")):
+    """Total cap_cmim between two nets of the first integrator, from the areas.
 
-
-def group(capacitors, prefix):
-    total = sum(value for name, value in capacitors.items() if name.lower().startswith(prefix.lower()))
+    Nets match on the last part of their names, so RPP in the schematic's ardelt_sc1 and
+    xnetwork_rpp in the flat extracted ardelt_integ1 are the same net.
+    """
+    total = 0.0
+    found = False
+    for subcircuit in subcircuits:
+        body = re.search(rf"^\.subckt\s+{subcircuit}\b(.*?)^\.ends", netlist_text,
+                         re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not body:
+            continue
+        found = True
+        for line in body.group(1).splitlines():
+            fields = line.split()
+            if len(fields) < 4 or fields[3].lower() != "cap_cmim":
+                continue
+            nets = {fields[1].lower().split("_")[-1], fields[2].lower().split("_")[-1]}
+            if nets == {first.lower(), second.lower()}:
+                sizes = dict(re.findall(r"(\w+)=([0-9.eE+-]+)u", line))
+                total += float(sizes["w"]) * float(sizes["l"]) * 1e-12 * MIM_DENSITY
+    if not found:
+        raise spice.SimulationError("neither ardelt_integ1 nor ardelt_sc1 is in the netlist")
     if total == 0:
-        raise spice.SimulationError(f"no capacitors named {prefix}*")
+        raise spice.SimulationError(f"no cap_cmim between {first} and {second}")
     return total
 
 
@@ -99,21 +105,23 @@ def main():
                                 root=ROOT, lowest=LOWEST, spectrum=spectrum))
     spice.run_ngspice(deck, folder, timeout=600)
 
-    capacitors = subcircuit_capacitors(Path(environment["SIGNOFF_NETLIST"]).read_text(), "ardelt_sc1")
-    sampling = group(capacitors, "XCs1")              # one side; the other side is XCs2
-    coefficient = group(capacitors, "XCs1") / group(capacitors, "XCi1")
+    netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    sampling = net_capacitance(netlist, "rpp", "lsp")          # Cs1, one side
+    coefficient = sampling / net_capacitance(netlist, "xp", "fbp")
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
     vectors = spice.parse_ascii_raw(spectrum.read_text())
     frequency = vectors["frequency"]
-    density = noise.amplifier_density(vectors, "xamplifier")
+    # every device of the integrator: the extracted cell is flat, so the amplifier's own devices
+    # can't be told from the switches by name, and the switches closed in PH2 add real noise
+    density = noise.device_density(vectors, "xdut")
     weights = noise.conversion_weights()
-    amplifier = noise.integrated_noise(frequency, density / coefficient ** 2, weights, PERIOD)
+    devices = noise.integrated_noise(frequency, density / coefficient ** 2, weights, PERIOD)
     sampled = noise.sampled_ktc(sampling, temperature, weights)
 
-    print(f"amplifier_uv = {1e6 * np.sqrt(amplifier):.4g}")
+    print(f"devices_uv = {1e6 * np.sqrt(devices):.4g}")
     print(f"sampled_uv = {1e6 * np.sqrt(sampled):.4g}")
-    print(f"input_uv = {1e6 * np.sqrt(amplifier + sampled):.4g}")
+    print(f"input_uv = {1e6 * np.sqrt(devices + sampled):.4g}")
 
 
 if __name__ == "__main__":

@@ -124,9 +124,10 @@ while k lt 3
   meas ac fc when tcm=1 fall=1
   meas ac pc find tcp at=$&fc
   let fud[k] = fd
-  let pmd[k] = 180+pd
+  * margins in (-180, 180]: the unwrapping may leave a whole turn where the low-frequency phase sits near 180
+  let pmd[k] = 180+pd - 360*floor((pd+360)/360)
   let fuc[k] = fc
-  let pmc[k] = 180+pc
+  let pmc[k] = 180+pc - 360*floor((pc+360)/360)
   destroy all
   let k = k+1
 end

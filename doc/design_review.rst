@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading the specification and the pl
    * - 4
      - OTA1 flicker noise is nearly constant over a frame and passes with the sum of the weights, not with the sum of their squares, so a white-noise estimate reads it ten times too low.
      - medium
-     - The noise bench integrates the amplifier's density over the conversion's own response and keeps the sum of squares for the sampled kT/C only.
+     - The noise bench integrates the output density of the integrator's devices in the integrating phase over the conversion's own response and keeps the sum of squares for the sampled kT/C only.
      - noise bench, row input_noise; tests of the weighting (white noise gives the sum of squares, slow noise gives the sum)
    * - 5
      - 128 cycles with this loop filter leave 70.6 dB SNDR without any thermal noise, so the 70 dB stretch goal is out of reach.
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - A bench that holds the input at 0 V during calibration passes with a calibration short that never closes, since the calibration frame then converts the applied 0 V.
      - high
      - The adc bench applies +0.4 V from the supply ramp to the end of the calibration frame and 0 V from the first conversion, so a short that leaks VINP moves every calibrated code.
-     - adc bench, rows residual_offset and function; a run with a broken short has not been made
+     - adc bench, rows residual_offset and function; calibration_short bench on the drawn integrator, row calibration_short, and its fault, in which the VINP gate ignores CAL
    * - 12
      - The OTA decks covered only the PH1 and PH2 states, while the reset state closes the loop around the OTA with a feedback factor of 1 and the full load.
      - medium

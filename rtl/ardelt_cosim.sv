@@ -22,4 +22,14 @@ module ardelt_cosim (
 
     assign outputs = {rst, cal, ready, code};
 
+    // PROGRESS
+    // The whole-converter run takes many minutes, so the wrapper reports simulated time on standard error.
+    int unsigned clocks = 0;
+
+    always @(posedge inputs[2]) begin
+        clocks <= clocks + 1;
+        if (clocks % 16 == 0)
+            $fdisplay(32'h8000_0002, "ardelt: %0.3f ms simulated", $realtime / 1.0e6);
+    end
+
 endmodule

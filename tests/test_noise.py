@@ -55,7 +55,7 @@ def test_sampled_ktc():
         noise.sampled_ktc(0, 300, weights)
 
 
-def test_amplifier_density_keeps_channel_noise_only():
+def test_device_density_keeps_channel_noise_only():
     vectors = {
         "frequency": np.array([1.0, 10.0]),
         "onoise_n.xdut.xamplifier.xm1.nsg13_lv_pmos_flicker": np.array([3.0, 1.0]),
@@ -64,6 +64,6 @@ def test_amplifier_density_keeps_channel_noise_only():
         "onoise_n.xdut.xamplifier.xm1.nsg13_lv_pmos": np.array([100.0, 100.0]),
         "onoise_n.xdut.xnetwork.xm2.nsg13_lv_nmos_idid": np.array([100.0, 100.0]),
     }
-    assert list(noise.amplifier_density(vectors, "xamplifier")) == [25.0, 1.0]
+    assert list(noise.device_density(vectors, "xamplifier")) == [25.0, 1.0]
     with pytest.raises(ValueError):
-        noise.amplifier_density(vectors, "xcomparator")
+        noise.device_density(vectors, "xcomparator")

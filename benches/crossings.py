@@ -70,6 +70,13 @@ class Run:
 
 
 # CONFIGURATION
+def extraction_line(drawn):
+    if not drawn:
+        return "- All runs are on the schematics, without mismatch samples, one run at a time."
+    return (f"- Benches simulate the extracted layout of {', '.join(drawn)} and the schematics of the "
+            "other blocks, without mismatch samples, one run at a time.")
+
+
 def load_config(path, root=ROOT):
     """The corners of this file alone, and the benches and rows of it and its includes."""
     data = tomllib.loads(Path(root, path).read_text())
@@ -84,6 +91,16 @@ def load_config(path, root=ROOT):
     benches += [bench["name"] for bench in data.get("bench", [])]
     rows += [make_row(spec) for spec in data.get("spec", [])]
     return data.get("corner", []), benches, rows
+
+
+def drawn_cells(path, root=ROOT):
+    """Cells that this file or its includes give a layout, which the benches simulate extracted."""
+    data = tomllib.loads(Path(root, path).read_text())
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    cells = [cell for include in includes for cell in drawn_cells(include, root)]
+    return cells + [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
 
 
 def make_row(spec):
@@ -278,7 +295,7 @@ def write_note(path, command, corners, runs, results, rows, all_benches, all_row
         "|---|---|---|---|---|",
         *[corner_line(corner) for corner in corners],
         "",
-        "- All runs are on the schematics, without mismatch samples, one run at a time.",
+        extraction_line(drawn_cells(CONFIG)),
     ]
     if swept:
         lines.append(
@@ -350,7 +367,7 @@ def write_note(path, command, corners, runs, results, rows, all_benches, all_row
     orphans = [row.name for row in all_rows if row.bench not in all_benches and "." in row.figure]
     lines += ["## Not run", ""]
     lines.append("- The CI corners tt, ss and ff, which CI runs.")
-    lines.append("- Mismatch samples and extracted layouts.")
+    lines.append("- Mismatch samples." if drawn_cells(CONFIG) else "- Mismatch samples and extracted layouts.")
     if swept:
         lines.append("- The swept rows at temperatures other than the crossing's own.")
     for bench in others:

@@ -45,8 +45,8 @@ The plan was reviewed before design work by reading the specification and the pl
    * - 7
      - The whole-converter run had no time budget, and a transient without a maximum step takes a point every tstep.
      - medium
-     - The bench sets tstep and tmax, and the run time of each corner is recorded.
-     - adc bench run times, recorded with each landing; the plan's 25 minutes a run is missed, as the runs took 97 to 114 minutes in the CI run of e9fdb9e
+     - The bench sets tstep and tmax and two stages of solver settings chosen by a measured study, and the run time of each corner is recorded.
+     - adc bench run times, recorded with each landing, and the time-step study (`make timestep`); the plan's 25 minutes a run is missed, as the runs took 75 to 82 minutes in the CI run of f27d353
    * - 8
      - q = 2r - 8384 is always even, so the lowest code bit never moved.
      - low

@@ -19,37 +19,57 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads, none from an extracted layout or the model, which are not built yet.
-
-- The whole-converter, clock generator and comparator rows come from the CI run of commit e9fdb9e (`.ci/run` in a clean clone with an empty HOME), on both mismatch samples at tt, ss and ff for the whole converter.
-- The amplifier, bias and noise rows come from the CI run of commit a67c93a, each the worst over tt, ss and ff and, for the stability and start-up rows, over -40, 27 and 85 °C at each corner. These blocks have not changed since, and the CI run of e9fdb9e gave the same phase margins, start-up time and noise.
+Every figure below comes from the CI run of commit f27d353 (`.ci/run` in a clean clone with an empty HOME, 84 minutes, SIGNOFF OPEN for ardelt and SIGNOFF PASS for integ1). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. Nothing comes from the model, which is not built yet. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner.
 
 | figure | result | limit | where |
 |---|---|---|---|
 | calibrated conversions within 50 mV | 3 of 3 in all six runs | 3 | tt, ss and ff, samples 1 and 2 |
-| residual offset | 0.12 mV | 1 mV | ss, sample 1 |
-| raw offset | -3.44 to 1.23 mV | reported | ff sample 2 to ss sample 1 |
-| transfer error at -0.4, 0, +0.4 V | 0.52 mV | 10 mV | ss, sample 1 |
+| residual offset | 0.37 mV | 1 mV | tt, sample 2 |
+| raw offset | 0.37 to 3.32 mV | reported | ss sample 1 to ff sample 2 |
+| transfer error at -0.4, 0, +0.4 V | 4.21 mV | 10 mV | tt and ff, sample 2 |
 | first calibrated code | 2.21 ms | 2.5 ms | ss, sample 2 |
-| VDD power over a conversion | 3.67 uW at tt (5.93 uW at ff, 2.33 uW at ss) | 12 uW at tt | tt, sample 1 |
+| VDD power over a conversion | 3.75 uW at tt (6.04 uW at ff, 2.39 uW at ss) | 12 uW at tt | tt, sample 1 |
 | decisions decoded by the bench against CODE | 0 mismatches | 0 | all six runs |
-| OTA1 phase margin, worst of PH1, PH2 and reset | 64.5° | 60° | ff, 85 °C |
-| OTA1 common-mode loop phase margin | 87.6° | 45° | ff, 85 °C |
-| OTA1 DC gain | 73.3 to 90.9 dB | reported | ff 85 °C to ff -40 °C |
+| OTA1 phase margin, worst of PH1, PH2 and reset, extracted | 61.9° | 60° | tt, -40 °C, reset |
+| OTA1 common-mode loop phase margin, extracted | 88.7° | 45° | ff, 85 °C |
+| OTA1 DC gain, extracted | 73.9 to 89.6 dB | reported | ff 85 °C to ff -40 °C |
 | OTA2 phase margin | 57.7° | 45° | ff, 85 °C |
 | OTA2 common-mode loop phase margin | 86.2° | 45° | ff, 85 °C |
-| OTA2 DC gain | 73.8 to 90.8 dB | reported | ff 85 °C to ff -40 °C |
+| OTA2 DC gain | 73.8 to 90.0 dB | reported | ff 85 °C to ff -40 °C |
 | bias start from the 100 us ramp | 60.5 us | 200 us | ss, -40 °C |
-| input-referred noise per conversion | 74.7 uV | 120 uV | ff (62.5 uV amplifier, 40.9 uV sampled kT/C) |
+| input-referred noise per conversion, extracted integrator | 76.6 uV | 120 uV | ff (64.7 uV from the integrator's devices, 40.9 uV sampled kT/C) |
 | clock non-overlap | 12.0 to 22.6 ns | 5 to 100 ns | ff to ss |
 | clock phase width | 3.88 us | 3.7 us | ss |
-| early-to-late spacing | 3.78 ns | 2 ns | ff |
-| comparator decision at 1 mV | 7.55 ns | 1000 ns | ss |
+| early-to-late spacing | 3.79 ns | 2 ns | ff |
+| comparator decision at 1 mV | 7.58 ns | 1000 ns | ss |
 | comparator at 10 uV, D and DB both high | 0 | 0 | ss, -40 °C |
+| shorted cycle less a zero-input cycle, input-referred, extracted | 0.173 mV | 0.5 mV | ss |
+| one cycle at 0.4 V against a1 times the input, extracted | 0.32 % | 1 % | ss |
 
-The calibrated codes at 0, +0.4 and -0.4 V were 0, 3254, -3251 and 0, 3251, -3253 at tt, 1, 3251, -3247 and -1, 3248, -3250 at ss, and 0, 3255, -3254 and -1, 3252, -3254 at ff (samples 1 and 2).
+The calibrated codes at 0, +0.4 and -0.4 V were -1, 3218, -3222 and -3, 3217, -3223 at tt, 0, 3219, -3220 and 0, 3218, -3220 at ss, and -1, 3218, -3222 and -1, 3217, -3221 at ff (samples 1 and 2). The +0.4 V code sits 1 % below the 3251 of the ideal loop, where the schematic gave 3248 to 3255, so the extracted wiring moves the ratio of the input and DAC capacitors by about 1 %.
 
-Supply currents at tt: OTA1 1.46 uA, OTA2 0.73 uA, bias 0.47 uA and comparator 9 nA from the block benches of the CI run of a67c93a, and the clock generator with the switch loads 0.14 uA from the clkgen bench run by `signoff sim signoff/ardelt.toml clkgen --corner tt` on this clock generator.
+The crossings (slow-cold at 1.32 V, fast-hot at 1.08 V, and slow passives with fast transistors and the reverse) met every row they ran; the crossings note has each figure and its run.
+
+Supply currents at tt in the same CI run: OTA1 1.46 uA (extracted), OTA2 0.73 uA, bias 0.47 uA, comparator 9 nA, and the clock generator with the switch loads 0.14 uA, from the block benches.
+
+## First integrator layout
+
+ardelt_integ1 (OTA1, the sc1 switches and their gates, and Cs1, Cr1 and Ci1 in one common-centroid array of 125 fF units with a ring of dummies) is drawn by layout/ardelt_integ1.py from the kit's PCells. Its routing is mirror-symmetric between the P and N halves. The other blocks are schematics.
+
+![ardelt_integ1](doc/integ1_layout.png)
+
+| figure | result | source |
+|---|---|---|
+| size | 247.4 x 259.4 um (64177 um2) | `make layout`, signoff in the CI run of f27d353 |
+| kit KLayout DRC, one thread | 0 errors | CI run of f27d353 |
+| LVS (Magic and Netgen through signoff) | match | CI run of f27d353 |
+| extracted wiring capacitance, all nets | 1425 fF | CI run of f27d353 |
+| LU.b, farthest N+ outside a well from a substrate tie | 10.83 um, margin 9.17 um against 20 um | `make layout` on f27d353 |
+| Metal1 space beside a line wider than 0.3 um | 0.934 um, margin 0.714 um against 0.22 um | `make layout` on f27d353 |
+| Metal5 space where width and run pass 10 um | 1.72 um, margin 1.12 um against 0.6 um | `make layout` on f27d353 |
+| Metal2 to Metal4 and TopMetal2 wide lines | none drawn | `make layout` on f27d353 |
+
+The rule-margin script follows the rules as the datasheet states them. The kit's own M1.e also asks for a parallel run above 1 um, its M1.f applies 0.6 um on Metal1 too, and its TM2.bR is a recommended rule.
 
 ## Ports
 
@@ -67,20 +87,25 @@ Supply currents at tt: OTA1 1.46 uA, OTA2 0.73 uA, bias 0.47 uA and comparator 9
 | path | contents |
 |---|---|
 | analog/ | one hand-written subcircuit a block: ardelt_sc1, ardelt_sc2, ardelt_ota1, ardelt_ota2, ardelt_comp, ardelt_clkgen, ardelt_bias, the first integrator ardelt_integ1 and the top ardelt |
+| layout/ | the script that draws ardelt_integ1 from the kit's PCells, the rule-margin script and the script that renders the layout picture |
 | rtl/ | sequencer, decimator and the d_cosim wrapper in SystemVerilog |
-| benches/ | ngspice decks, and the whole-converter and noise benches in Python |
+| benches/ | ngspice decks; the whole-converter, noise, crossings and time-step benches in Python; the crossings and time-step configurations, which CI does not run |
 | ardelt/ | measurements, the ideal loop and the noise weighting |
-| tests/ | pytest tests, with their own inputs in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| tests/ | pytest tests, with their own inputs in tests/cases and the planted faults in tests/faults |
+| signoff/ | the sign-off configurations (ardelt of kind models, integ1 of kind analog), the locked limits and the pending list |
+| doc/ | design review, design failures, crossings and the layout picture |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Python module, Magic and Netgen (which `signoff` calls for extraction and LVS), Python 3 with numpy, scipy, matplotlib, pytest and klayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic and runs one whole conversion sequence at tt |
-| `make check` | builds the logic, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make sim` | builds the logic and runs one whole conversion sequence at tt on both mismatch samples, printing the simulated time to standard error every minute; 76 minutes at tt in the CI run of f27d353, beside five other runs |
+| `make layout` | draws build/ardelt_integ1.gds and prints its rule margins |
+| `make layout_picture` | renders doc/integ1_layout.png from the drawn cell |
+| `make crossings` | runs each block's shortest bench at the four crossing corners and writes doc/crossings.md (16 minutes) |
+| `make timestep` | the time-step study of the whole-converter deck, 20 clocks past the start of calibration at tt (53 minutes of one core, beside other runs) |
+| `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and calls `make check`. In the CI run of e9fdb9e the six whole-converter runs took 97 to 114 minutes each, all at once on eight cores, and the whole `.ci/run` took 115 minutes. Each run is allowed 178 minutes. `make sim` prints nothing until its run ends, which took 102 minutes at tt (`signoff sim signoff/ardelt.toml adc --corner tt --samples 2 -j 2` on an otherwise idle machine).
+`.ci/run` installs the Python packages and calls `make check`. In the CI run of f27d353 the six whole-converter runs took 75 to 82 minutes each, all at once on eight cores, and the whole `.ci/run` took 84 minutes. Each run is allowed 118 minutes. The runs miss the plan's 25 minutes; the design failures note records the time-step study under Whole-converter bench.

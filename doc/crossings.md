@@ -9,7 +9,7 @@ We run each block's shortest bench once at 4 corners that CI does not run. CI ju
 | passives_slow_mos_fast | ff | wcs | 1.2 | 27 |
 | passives_fast_mos_slow | ss | bcs | 1.2 | 27 |
 
-- All runs are on the schematics, without mismatch samples, one run at a time.
+- Benches simulate the extracted layout of ardelt_integ1 and the schematics of the other blocks, without mismatch samples, one run at a time.
 - The rows bias_startup, cmfb1_phase_margin, cmfb2_phase_margin, ota1_phase_margin, ota2_phase_margin sweep temperature in CI (`at = {temp = ...}`). Here they run at the crossing's own temperature only.
 - A figure is met when it lies within the row's limit, read from the configuration files. Rows without a limit are reported.
 
@@ -17,7 +17,7 @@ We run each block's shortest bench once at 4 corners that CI does not run. CI ju
 
 | Verdict | Figures |
 |---|---|
-| met | 48 |
+| met | 56 |
 | reported | 8 |
 
 ## ardelt_bias
@@ -47,9 +47,11 @@ We run each block's shortest bench once at 4 corners that CI does not run. CI ju
 
 | Figure | Row | Limit | slow_cold | fast_hot_low | passives_slow_mos_fast | passives_fast_mos_slow |
 |---|---|---|---|---|---|---|
-| ota1.pm_deg | ota1_phase_margin | at least 60 deg | 77.36 met | 66.57 met | 82.95 met | 73.37 met |
-| ota1.cm_pm_deg | cmfb1_phase_margin | at least 45 deg | 92.93 met | 88.08 met | 91.87 met | 89.86 met |
-| ota1.dc_gain_db | ota1_dc_gain | reported | 91.15 reported | 73.02 reported | 87.04 reported | 86.87 reported |
+| ota1.pm_deg | ota1_phase_margin | at least 60 deg | 61.23 met | 66.08 met | 71.19 met | 68.42 met |
+| ota1.cm_pm_deg | cmfb1_phase_margin | at least 45 deg | 94.48 met | 88.67 met | 93.25 met | 90.7 met |
+| ota1.dc_gain_db | ota1_dc_gain | reported | 90.83 reported | 73.24 reported | 86.49 reported | 86.61 reported |
+| calibration_short.short_error_mv | calibration_short | at most 0.5 mV | 0.1278 met | 0.2963 met | 0.253 met | 0.2814 met |
+| calibration_short.input_gain_error_pct | calibration_input | at most 1 % | 0.4405 met | 0.01195 met | 0.2798 met | 0.2 met |
 
 ## second integrator (sc2 + ota2)
 
@@ -67,9 +69,9 @@ None.
 
 This note was written by
 
-    python3 benches/crossings.py --out /tmp/helper_crossings/run
+    python3 benches/crossings.py --out build/crossings
 
-in 11.0 minutes on one core. The runs used commit b7ab8b8, with uncommitted changes in analog/ardelt.spice, analog/ardelt_sc1.spice, benches/adc.py, signoff/ardelt.toml, benches/calibration_short.sp, layout/, signoff/integ1.toml. Each run is
+in 16.3 minutes on one core. The runs used commit f27d353, with no uncommitted change to the circuits, benches or configurations. Each run is
 
     signoff sim benches/crossings.toml BENCH --corner CORNER -j 1 --samples 0 --out OUT/CORNER/BENCH
 
@@ -78,10 +80,9 @@ with `--at temp=T` at the crossing's temperature T for the benches of the swept 
 ## Not run
 
 - The CI corners tt, ss and ff, which CI runs.
-- Mismatch samples and extracted layouts.
+- Mismatch samples.
 - The swept rows at temperatures other than the crossing's own.
 - The adc bench (function_tt, function, residual_offset, raw_offset, transfer_error, first_code_time, supply_power, supply_power_stretch, model_agreement, decimator_in_loop), which is not in the crossings' bench list.
 - The noise bench (input_noise), which is not in the crossings' bench list.
-- The calibration_short bench (calibration_short, calibration_input), which is not in the crossings' bench list.
 - The comp_unresolved bench (comparator_unresolved_exclusive, comparator_unresolved_kept), which is not in the crossings' bench list.
 - Rows whose bench is not in the configuration: sndr_model, sndr_model_stretch, logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_drc.

@@ -71,7 +71,7 @@ This note was written by
 
     python3 benches/crossings.py --out build/crossings
 
-in 16.3 minutes on one core. The runs used commit f27d353, with no uncommitted change to the circuits, benches or configurations. Each run is
+in 14.4 minutes on one core. The runs used commit 7082179, with no uncommitted change to the circuits, benches or configurations. Each run is
 
     signoff sim benches/crossings.toml BENCH --corner CORNER -j 1 --samples 0 --out OUT/CORNER/BENCH
 

@@ -43,7 +43,7 @@ XMdrvn CASN FIRSTN VSS VSS sg13_lv_nmos w=2u l=1u
 
 * COMPENSATION
 * 408 fF Miller capacitors and about 340 kohm (3/gm of the second stage), sized on the extracted cell,
-* whose 50 to 60 fF on the summing and first-stage nodes took 12 degrees at ff, 85 C
+* whose wiring took 12 degrees at ff, 85 C
 XCcp OUTP ZEROP cap_cmim w=16.5u l=16.5u
 XCcn OUTN ZERON cap_cmim w=16.5u l=16.5u
 XRzp ZEROP FIRSTP VSS rppd w=0.5u l=110u b=5

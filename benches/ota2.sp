@@ -124,7 +124,7 @@ while k lt 3
   meas ac fc when tcm=1 fall=1
   meas ac pc find tcp at=$&fc
   let fud[k] = fd
-  * margins in (-180, 180]: the unwrapping may leave a whole turn where the low-frequency phase sits near 180
+  * margins in (-180, 180]: on the extracted cell the phase unwrapped from 10 Hz kept a whole turn
   let pmd[k] = 180+pd - 360*floor((pd+360)/360)
   let fuc[k] = fc
   let pmc[k] = 180+pc - 360*floor((pc+360)/360)

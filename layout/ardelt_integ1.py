@@ -1,14 +1,6 @@
 import os
 import klayout.db as db
 
-# Run with: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \
-#   -r layout/ardelt_integ1.py [-rd gds=build/ardelt_integ1.gds]
-# Devices sit in rows, each row with a routing channel below it. Pins drop on Metal2
-# (transistors, resistors) or Metal4 (capacitors) to one Metal3 track per net in the
-# channel, and a Metal4 trunk per net joins the channels of each side: the capacitor array
-# on the left, the transistors on the right. Nets of both sides meet in a spine between
-# the two, which the transistor side reaches on Metal5.
-
 LIB = "SG13_dev"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = globals().get("gds") or os.path.join(ROOT, "build", "ardelt_integ1.gds")
@@ -563,6 +555,9 @@ for net, x1, y1, x2, y2 in wells:
     box("nwell", x1 - 0.3, y1, x2 + 0.3, y2)
 
 # ROUTING
+# Each pin drops on Metal2 (transistors, resistors) or Metal4 (capacitors) to its net's Metal3
+# track in the channel below its row; Metal4 trunks join the channels of each side, and the
+# transistor side reaches the spine between the two sides on Metal5.
 spans = {}
 
 

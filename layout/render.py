@@ -2,8 +2,6 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-# Run with: klayout -zz -r layout/render.py [-rd gds=...] [-rd png=...]
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = globals().get("gds") or os.path.join(ROOT, "build", "ardelt_integ1.gds")
 PNG = globals().get("png") or os.path.join(ROOT, "doc", "integ1_layout.png")

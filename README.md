@@ -32,10 +32,10 @@ Every figure below comes from the CI run of commit f27d353 (`.ci/run` in a clean
 | decisions decoded by the bench against CODE | 0 mismatches | 0 | all six runs |
 | OTA1 phase margin, worst of PH1, PH2 and reset, extracted | 61.9° | 60° | tt, -40 °C, reset |
 | OTA1 common-mode loop phase margin, extracted | 88.7° | 45° | ff, 85 °C |
-| OTA1 DC gain, extracted | 73.9 to 89.6 dB | reported | ff 85 °C to ff -40 °C |
+| OTA1 DC gain, extracted | 73.9 to 89.6 dB | reported | ff (85 °C) to ss (-40 °C) |
 | OTA2 phase margin | 57.7° | 45° | ff, 85 °C |
 | OTA2 common-mode loop phase margin | 86.2° | 45° | ff, 85 °C |
-| OTA2 DC gain | 73.8 to 90.0 dB | reported | ff 85 °C to ff -40 °C |
+| OTA2 DC gain | 73.8 to 90.0 dB | reported | ff (85 °C) to ss (-40 °C) |
 | bias start from the 100 us ramp | 60.5 us | 200 us | ss, -40 °C |
 | input-referred noise per conversion, extracted integrator | 76.6 uV | 120 uV | ff (64.7 uV from the integrator's devices, 40.9 uV sampled kT/C) |
 | clock non-overlap | 12.0 to 22.6 ns | 5 to 100 ns | ff to ss |
@@ -46,7 +46,7 @@ Every figure below comes from the CI run of commit f27d353 (`.ci/run` in a clean
 | shorted cycle less a zero-input cycle, input-referred, extracted | 0.173 mV | 0.5 mV | ss |
 | one cycle at 0.4 V against a1 times the input, extracted | 0.32 % | 1 % | ss |
 
-The calibrated codes at 0, +0.4 and -0.4 V were -1, 3218, -3222 and -3, 3217, -3223 at tt, 0, 3219, -3220 and 0, 3218, -3220 at ss, and -1, 3218, -3222 and -1, 3217, -3221 at ff (samples 1 and 2). The +0.4 V code sits 1 % below the 3251 of the ideal loop, where the schematic gave 3248 to 3255, so the extracted wiring moves the ratio of the input and DAC capacitors by about 1 %.
+The calibrated codes at 0, +0.4 and -0.4 V were -1, 3218, -3222 and -3, 3217, -3223 at tt, 0, 3219, -3220 and 0, 3218, -3220 at ss, and -1, 3218, -3222 and -1, 3217, -3221 at ff (samples 1 and 2). The +0.4 V code sits 1 % below the 3251 of the ideal loop, where the schematic gave 3248 to 3255; the likely cause, wiring that moves the ratio of the input and DAC capacitors, has not been traced yet.
 
 The crossings (slow-cold at 1.32 V, fast-hot at 1.08 V, and slow passives with fast transistors and the reverse) met every row they ran; the crossings note has each figure and its run.
 
@@ -104,7 +104,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make sim` | builds the logic and runs one whole conversion sequence at tt on both mismatch samples, printing the simulated time to standard error every minute; 76 minutes at tt in the CI run of f27d353, beside five other runs |
 | `make layout` | draws build/ardelt_integ1.gds and prints its rule margins |
 | `make layout_picture` | renders doc/integ1_layout.png from the drawn cell |
-| `make crossings` | runs each block's shortest bench at the four crossing corners and writes doc/crossings.md (16 minutes) |
+| `make crossings` | runs each block's shortest bench at the four crossing corners and writes doc/crossings.md (14 to 16 minutes of one core in the runs on f27d353 and 7082179) |
 | `make timestep` | the time-step study of the whole-converter deck, 20 clocks past the start of calibration at tt (53 minutes of one core, beside other runs) |
 | `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 

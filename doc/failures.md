@@ -45,7 +45,7 @@ Each entry is a failure met while building the converter, with its cause and the
   - Looser settings from 120 us on, after Gear at reltol 1e-3 and chgtol 1e-16 through the supply ramp: Gear at chgtol 1e-15 (323 s) and at reltol 2e-3 with chgtol 1e-15 (308 s, x2 within 0.021 mV), trapezoidal at chgtol 1e-16 (411 s), at reltol 2e-3 (302 s) and at 3e-3 (239 s), none with a decision changed. Trapezoidal at reltol 5e-3 (190 s) changed four decisions and x2 by 200 mV.
   - Faster settings stopped on a non-finite Newton iterate in hand runs of the same deck at ss and ff: chgtol 1e-14 with trtol 2 at 90 us, trapezoidal with trtol 2 at 34 us (ss) and 98 us (tt), trapezoidal at reltol 3e-3 at 254 us (ff). A whole ss run with trapezoidal at reltol 2e-3 from 120 us stopped at 168 us on sample 2.
   The bench runs Gear at reltol 1e-3 and chgtol 1e-16 to 120 us and Gear at reltol 2e-3 and chgtol 1e-15 after it. That halves a whole run, to the times in the README, which stay above the plan's 25 minutes.
-- **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made the runs take 97 to 114 minutes in the CI run of e9fdb9e, so the limit is now 178 minutes, within the bench's 180.
+- **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made the runs take 97 to 114 minutes in the CI run of e9fdb9e, so the limit became 178 minutes, within the bench's 180. With the two solver stages the runs took 75 to 82 minutes in the CI run of f27d353, and the limit is now 118 minutes, within the bench's 120.
 
 ## First integrator layout
 
@@ -58,20 +58,21 @@ Each entry is a failure met while building the converter, with its cause and the
 - **Couplings from an output back to an input spoiled the loop-gain reading.** OUTP to RPN was 12.9 fF in the spine; with an OTA gain of 22000 about 0.06 fF matters, and the bench's injection does not break such a loop. Input and gain-side tracks are now on opposite sides of the quiet tracks, and the summing-node switches sit at the spine end.
 - **The ota1 bench printed margins of 414° to 441° on the extracted cell.** There the loop gain at 10 Hz sits at +60 to +90° instead of about -80°, and the phase normalised at 10 Hz kept a whole turn. The ota1 and ota2 benches now give every margin in (-180°, 180°].
 - **OTA1 had 54.9° at ff, 85 °C in the reset state on the extracted cell**, against 67.3° with the wiring left out. The extracted summing nodes carry about 57 fF, the bottom plates 65 to 74 fF and FIRSTP/N 20 fF, where the schematic's estimates were 5 and 10 fF, and the wiring cost 12°. The Miller capacitors went from 340 fF to 408 fF and the nulling resistors from l = 88 um to 110 um, which gave 64.1° worst (ff, -40 °C, reset) in `signoff sim signoff/integ1.toml ota1 --corner ff`.
-- **The shorted cycle differed from a zero-input cycle by 0.46 to 0.49 mV at the input on the extracted cell**, against 0.02 mV on the schematic and a limit of 0.5 mV (calibration_short bench at tt, ss and ff). Couplings from N nets onto P nets were unequal (RPN to XP 5.0 fF against RPP to XN 2.9 fF, FBN to XP 4.1 fF against FBP to XN 1.3 fF), so the left plates' common mode, 0.4 V when the short connects both to VINN and 0.6 V at zero input, left a differential step. A copy of the extracted netlist with every P/N coupling averaged with its mirror gave 0.05 mV, and averaging only the XP, RPP and FBP couplings gave 0.53 mV, so the error came from the whole set. The routing is now mirror-symmetric, which gave 0.058 mV (tt), 0.173 mV (ss) and 0.159 mV (ff) on the final layout. On the way:
+- **The shorted cycle differed from a zero-input cycle by 0.46 to 0.49 mV at the input on the extracted cell**, against 0.02 mV on the schematic and a limit of 0.5 mV (calibration_short bench at tt, ss and ff). Couplings from N nets onto P nets were unequal (RPN to XP 5.0 fF against RPP to XN 2.9 fF, FBN to XP 4.1 fF against FBP to XN 1.3 fF), so the left plates' common mode, 0.4 V when the short connects both to VINN and 0.6 V at zero input, left a differential step. A copy of the extracted netlist with every P/N coupling averaged with its mirror gave 0.05 mV, and averaging only the XP, RPP and FBP couplings gave 0.53 mV, so the error came from the whole set. The routing is now mirror-symmetric, which gave 0.058 mV (tt), 0.173 mV (ss) and 0.159 mV (ff) in the CI run of f27d353. On the way:
   - With the P half of a channel stacked above the N half, the N reset switch's XN and FBN strips ran side by side for 10 to 20 um against 2.5 um on the P side, and the error rose to 2.8 to 3.0 mV. The two nets of a pair now sit next to each other, the input pairs nearest the devices.
   - FB next to X added to Ci1 and took the input gain error to 1.02 to 1.15 %, against 1 %. Eight empty tracks now precede the FB pair.
   - With A and B units in the array's middle column, RPP sat in four array rows and RPN in two, with the RPP trunk under the bottom plates. The middle column now holds I and J units, every row holds both halves of each pair, and the right half of the array has its plate drops flipped.
   - Pair nets 0.5 um apart gave XP to XN 46 fF and cut the ff, 85 °C margin to 61.2°. Each input and gain pair now has two empty tracks inside it.
   - With every pair ordered P then N, the N track of one pair lay next to the P track of the next (FBP to RPN 4.3 fF against FBN to RPP 0.3 fF). Every other pair is now turned over.
-  The symmetric cell is 247 x 259 um against 212 x 222 um, and the worst OTA1 margin moved from 64.1° (ff, -40 °C) to 61.9° (tt, -40 °C, reset).
+  The symmetric cell is 247 x 259 um against 212 x 222 um, and the worst OTA1 margin moved from 64.1° (ff, -40 °C) to 61.9° (tt, -40 °C, reset) in the CI run of f27d353.
+- **The calibrated gain fell by 1 % on the extracted cell.** The +0.4 V code read 3217 to 3219 in the CI run of f27d353, against 3248 to 3255 on the schematic and 3251 for the ideal loop, and the transfer error rose from 0.52 mV to 4.21 mV against 10 mV. The code at +0.4 V follows the ratio of Cs1 to Cr1, so the likely cause is wiring that couples the input and DAC bottom plates unequally to the right plates; we have not traced it, and the layout is unchanged for it.
 
 ## Block benches
 
 - **The clock bench gave no figures under signoff.** Its supply-current window ended after the last time point, which signoff refuses. The transient now runs to 33 us.
 - **The unresolved-comparison bench gave no figures under signoff.** Its crossing measures find nothing when D does not move, which is the expected case, and signoff voids a run on a failed measure. The bench lists them in may_fail.
 
-- **The first calibration-short bench read 0.47 mV where the schematic has 0.02 mV.** It started from the operating point and measured the first clocks, while the switched-capacitor common-mode loop still moved the OTA's input common mode by 0.15 V from one clock to the next. The bench now lets 20 clocks settle and measures x1 after PH2 has opened.
+- **The first calibration-short bench read 0.47 mV on the schematic, where the settled bench reads 0.02 mV.** It started from the operating point and measured the first clocks, while the switched-capacitor common-mode loop still moved the OTA's input common mode by 0.15 V from one clock to the next. The bench now lets 20 clocks settle and measures x1 after PH2 has opened.
 
 ## Noise bench
 

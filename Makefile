@@ -2,7 +2,7 @@ RTL := rtl/ardelt_seq.sv rtl/ardelt_decim.sv rtl/ardelt_logic.sv rtl/ardelt_cosi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test layout layout_picture crossings timestep clean
+.PHONY: all sim model logic flow plots check test layout layout_picture crossings timestep clean
 
 all: build/ardelt_cosim.vvp
 
@@ -13,12 +13,26 @@ build/ardelt_cosim.vvp: $(RTL)
 sim: all
 	signoff sim signoff/ardelt.toml adc --corner tt
 
+model:
+	signoff sim signoff/ardelt.toml model --corner tt
+
+logic:
+	python3 benches/logic.py --out build/logic
+
+flow:
+	python3 flow/flow.py --out build/flow
+
+plots:
+	python3 doc/plots.py
+
 test: all
 	python3 -m pytest -q tests
 
+# The kit's PCell library writes fixed names in the temporary folder, so each build gets its own.
 layout:
 	mkdir -p build
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ardelt_integ1.py -rd gds=build/ardelt_integ1.gds
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ardelt_integ1.py -rd gds=build/ardelt_integ1.gds; \
+	status=$$?; rm -rf $$scratch; exit $$status
 	python3 layout/rule_margins.py build/ardelt_integ1.gds ardelt_integ1
 
 layout_picture: layout

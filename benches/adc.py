@@ -7,8 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from ardelt import conversion, spice  # noqa: E402
+from ardelt import conversion, model, spice  # noqa: E402
+from characterise import characterise  # noqa: E402
 
 PERIOD = 7.8125e-6
 RAMP = 100e-6
@@ -34,7 +36,8 @@ INPUTS = [0.0, 0.4, -0.4]
 CALIBRATION_INPUT = 0.4
 TOLERANCE = 0.05
 CODE_NODES = [f"code_{bit}" for bit in range(conversion.CODE_BITS)]
-LOGIC_NODES = ["xadc.ckl_digital", "xadc.d_digital", "xadc.rst_digital", "xadc.cal_digital", "ready"]
+LOGIC_NODES = ["xadc.ckl_digital", "xadc.d_digital", "xadc.rst_digital", "xadc.cal_digital", "ready",
+               "xadc.bias_ok_digital"]
 
 DECK = """ardelt whole converter: supply ramp, calibration at +0.4 V, conversions at 0, +0.4 and -0.4 V
 .include {header}
@@ -179,6 +182,28 @@ def measure(log, vref):
     return results
 
 
+# MODEL REPLAY
+
+def model_codes(environment, folder):
+    """Calibrated codes of the model for this run's inputs, from blocks characterised at this corner.
+
+    The transistor run is noiseless, so the replay leaves the model's noise out.
+    """
+    blocks = folder / "characterise"
+    blocks.mkdir(exist_ok=True)
+    parameters = characterise(environment, blocks)
+    quiet = dict(parameters, noise_cycle=0.0, noise_frame=0.0)
+    vvp = model.compile_model(folder)
+    return model.steps(vvp, quiet, INPUTS, calibration_input=CALIBRATION_INPUT)
+
+
+def model_error(model_codes, codes, vref):
+    """Worst difference between the model's and the transistors' calibrated codes, in volts."""
+    if len(model_codes) != len(codes) or not codes:
+        raise spice.SimulationError("the model and the transistors converted different inputs")
+    return max(abs(conversion.code_volts(a - b, vref)) for a, b in zip(model_codes, codes))
+
+
 # PROGRESS
 
 def report_progress(messages, corner, finished, interval=60):
@@ -213,9 +238,17 @@ def main():
         log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 7080)))
     finally:
         finished.set()
-    results = measure(log, float(os.environ.get("SIGNOFF_VREF", 0.5)))
+    vref = float(os.environ.get("SIGNOFF_VREF", 0.5))
+    results = measure(log, vref)
     for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+    transistors = [results[name] for name in ("code_zero", "code_plus", "code_minus") if name in results]
+    if len(transistors) == len(INPUTS):
+        replay = model_codes(environment, folder)
+        for name, code in zip(["model_code_zero", "model_code_plus", "model_code_minus"], replay):
+            print(f"{name} = {code}")
+        print(f"model_error_mv = {1e3 * model_error(replay, transistors, vref):.6g}")
 
 
 if __name__ == "__main__":

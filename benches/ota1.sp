@@ -123,6 +123,10 @@ while k lt 3
   meas ac fc when tcm=1 fall=1
   meas ac pc find tcp at=$&fc
   let fud[k] = fd
+  * loop gain of the integrating phase, for the datasheet
+  if k eq 1
+    wrdata loop_gain_ph2.txt tdm tdp
+  end
   * margins in (-180, 180]: on the extracted cell the phase unwrapped from 10 Hz kept a whole turn
   let pmd[k] = 180+pd - 360*floor((pd+360)/360)
   let fuc[k] = fc

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - An adc_bridge with two thresholds passes an unknown state, and a 0, X, 1 edge clocks every flip-flop twice, so each decision would be counted twice.
      - high
      - Every adc_bridge into the logic has one threshold at 0.5 V.
-     - adc bench, row decimator_in_loop (each CODE equals the decisions decoded by the bench) and the conversion at 0 V; the logic reset test is not built yet
+     - adc bench, row decimator_in_loop (each CODE equals the decisions decoded by the bench) and the conversion at 0 V; the logic reset test, row logic_reset, checks every output bit at every clock edge with D unknown through reset, without the bridges
    * - 3
      - A comparison still regenerating pulls both StrongARM outputs low, which would set D = DB = 1 in a NAND latch and short VREF to VSS through both DAC switches. The first decision of a frame, on reset integrators, is the likely case.
      - medium
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - 128 cycles with this loop filter leave 70.6 dB SNDR without any thermal noise, so the 70 dB stretch goal is out of reach.
      - medium
      - None in this design. The stretch row stays printed and unmet.
-     - model bench, row sndr_model_stretch (the model is not built yet)
+     - model bench, row sndr_model_stretch, printed and unmet
    * - 6
      - Two 3.8 us phases with two 200 ns gaps do not fit in the 7.81 us period.
      - medium

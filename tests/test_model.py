@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from ardelt import conversion, loop, model
+
+
+@pytest.fixture(scope="module")
+def vvp(tmp_path_factory):
+    return model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def ideal_code(volts):
+    bits, *_ = loop.modulate(volts / model.IDEAL["vref"])
+    zero, *_ = loop.modulate(0.0)
+    return conversion.signed_code(bits) - conversion.signed_code(zero)
+
+
+def test_ideal_model_matches_the_ideal_loop(vvp):
+    inputs = [0.1, -0.2371, 0.3999, -0.4123]
+    codes = model.steps(vvp, model.IDEAL, inputs, calibration_input=0.4)
+    assert codes == [ideal_code(value) for value in inputs]
+
+
+def test_calibration_removes_an_offset(vvp):
+    shifted = dict(model.IDEAL, offset1=5e-3, comparator_offset=-2e-3)
+    codes = model.steps(vvp, shifted, [0.0, 0.2])
+    assert abs(codes[0]) <= 1
+    assert abs(codes[1] - ideal_code(0.2)) <= 2
+
+
+def test_input_coefficient_sets_the_gain(vvp):
+    low = dict(model.IDEAL, a1_input=model.IDEAL["a1_input"] * 0.9)
+    code = model.steps(vvp, low, [0.3])[0]
+    assert code == pytest.approx(0.9 * ideal_code(0.3), abs=3)
+
+
+def test_leak_of_one_percent_costs_about_two_percent_of_gain(vvp):
+    code = model.steps(vvp, dict(model.IDEAL, leak1=1e-2), [0.4])[0]
+    assert 0.975 * ideal_code(0.4) < code < 0.988 * ideal_code(0.4)
+
+
+def test_clipped_first_integrator_loses_large_inputs(vvp):
+    code = model.steps(vvp, dict(model.IDEAL, limit1=0.25), [0.4])[0]
+    assert code < 0.9 * ideal_code(0.4)
+
+
+def test_noise_is_seeded(vvp):
+    noisy = dict(model.IDEAL, noise_cycle=2e-3, noise_frame=1e-3)
+    first = model.steps(vvp, noisy, [0.1] * 6, seed=3)
+    again = model.steps(vvp, noisy, [0.1] * 6, seed=3)
+    other = model.steps(vvp, noisy, [0.1] * 6, seed=4)
+    assert first == again
+    assert first != other
+    assert np.std(first) > 0
+
+
+def test_missing_parameter_raises(vvp):
+    partial = {name: value for name, value in model.IDEAL.items() if name != "leak2"}
+    with pytest.raises(model.ModelError):
+        model.steps(vvp, partial, [0.1])
+
+
+def test_parameter_that_is_not_a_number_raises(vvp):
+    with pytest.raises(model.ModelError):
+        model.steps(vvp, dict(model.IDEAL, a2_input=float("nan")), [0.1])
+
+
+@pytest.mark.parametrize("text", [
+    "code 0 12\ncode 2 13\n",
+    "code 0 12\ncode 1 x\n",
+    "code 0 12\n",
+    "",
+])
+def test_garbled_or_short_output_raises(text):
+    with pytest.raises(model.ModelError):
+        model.parse_codes(text, 2)
+
+
+def test_codes_in_order():
+    assert model.parse_codes("start\ncode 0 -5\ncode 1 3249\n$finish\n", 2) == [-5, 3249]
+
+
+# REPLAY IN THE WHOLE-CONVERTER BENCH
+
+def adc_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "adc.py"
+    spec = importlib.util.spec_from_file_location("adc_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_error_is_the_worst_code_difference_in_volts():
+    adc = adc_bench()
+    assert adc.model_error([0, 3220, -3220], [-1, 3218, -3222], 0.5) == pytest.approx(2 * 0.5 / 4064)
+    assert adc.model_error([-1, 3218, -3222], [0, 3220, -3220], 0.5) == pytest.approx(2 * 0.5 / 4064)
+    assert adc.model_error([0, 3208, -3222], [0, 3220, -3222], 0.5) == pytest.approx(12 * 0.5 / 4064)
+
+
+@pytest.mark.parametrize("replay, codes", [([0, 1], [0, 1, 2]), ([], [])])
+def test_model_error_needs_the_same_conversions(replay, codes):
+    adc = adc_bench()
+    with pytest.raises(adc.spice.SimulationError):
+        adc.model_error(replay, codes, 0.5)

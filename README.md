@@ -19,7 +19,7 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 ## Results
 
-Every figure below comes from the CI run of commit f27d353 (`.ci/run` in a clean clone with an empty HOME, 84 minutes, SIGNOFF OPEN for ardelt and SIGNOFF PASS for integ1). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. Nothing comes from the model, which is not built yet. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner.
+Every figure below comes from the CI run of commit 180889d (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
 
 | figure | result | limit | where |
 |---|---|---|---|
@@ -30,6 +30,12 @@ Every figure below comes from the CI run of commit f27d353 (`.ci/run` in a clean
 | first calibrated code | 2.21 ms | 2.5 ms | ss, sample 2 |
 | VDD power over a conversion | 3.75 uW at tt (6.04 uW at ff, 2.39 uW at ss) | 12 uW at tt | tt, sample 1 |
 | decisions decoded by the bench against CODE | 0 mismatches | 0 | all six runs |
+| model against transistors on the three calibrated codes | 1.48 mV | 1.5 mV | ff sample 1 |
+| SNDR, 0.4 V sine at bin 129 of 4096 conversions, model | 68.12 dB | 62 dB (70 dB stretch, unmet) | ff |
+| failed checks of the logic bench around the model | 0 | 0 | Icarus |
+| unknown output bits after reset | 0 | 0 | Icarus |
+| setup and hold slack of the routed logic, 5 % derate | 780.9 ns, 0.112 ns | 0 ns | slow and fast standard-cell corners |
+| violations left in the routed logic | 0 | 0 | router and the kit's KLayout DRC |
 | OTA1 phase margin, worst of PH1, PH2 and reset, extracted | 61.9° | 60° | tt, -40 °C, reset |
 | OTA1 common-mode loop phase margin, extracted | 88.7° | 45° | ff, 85 °C |
 | OTA1 DC gain, extracted | 73.9 to 89.6 dB | reported | ff (85 °C) to ss (-40 °C) |
@@ -46,7 +52,7 @@ Every figure below comes from the CI run of commit f27d353 (`.ci/run` in a clean
 | shorted cycle less a zero-input cycle, input-referred, extracted | 0.173 mV | 0.5 mV | ss |
 | one cycle at 0.4 V against a1 times the input, extracted | 0.32 % | 1 % | ss |
 
-The calibrated codes at 0, +0.4 and -0.4 V were -1, 3218, -3222 and -3, 3217, -3223 at tt, 0, 3219, -3220 and 0, 3218, -3220 at ss, and -1, 3218, -3222 and -1, 3217, -3221 at ff (samples 1 and 2). The +0.4 V code sits 1 % below the 3251 of the ideal loop, where the schematic gave 3248 to 3255; the likely cause, wiring that moves the ratio of the input and DAC capacitors, has not been traced yet.
+The calibrated codes at 0, +0.4 and -0.4 V were -1, 3218, -3222 and -3, 3217, -3223 at tt, 0, 3219, -3220 and 0, 3218, -3220 at ss, and -1, 3218, -3222 and -1, 3217, -3221 at ff (samples 1 and 2). The +0.4 V code sits 1 % below the 3251 of the ideal loop, where the schematic gave 3248 to 3255. The model's characterisation sees the same loss in one cycle of the extracted integrator, where the DAC step is 0.7 % above Cr1/Ci1 and the input step 0.2 % below Cs1/Ci1 with the capacitor areas of the schematic, so the loss is not in the areas; its cause has not been traced. The model replayed the same inputs as 0, 3211, -3210 (ff sample 1); 0, 3211, -3214 (ff sample 2); 0, 3219, -3218 (ss sample 1); 0, 3219, -3220 (ss sample 2); 0, 3217, -3217 (tt sample 1); 0, 3218, -3219 (tt sample 2). The worst agreement, 1.48 mV at ff sample 1, leaves little margin against 1.5 mV: the characterised ratio of the input and DAC steps at ff sits about 0.16 % under the transistors' codes, and the design failures note records the decks we tried.
 
 The crossings (slow-cold at 1.32 V, fast-hot at 1.08 V, and slow passives with fast transistors and the reverse) met every row they ran; the crossings note has each figure and its run.
 
@@ -88,24 +94,29 @@ The rule-margin script follows the rules as the datasheet states them. The kit's
 |---|---|
 | analog/ | one hand-written subcircuit a block: ardelt_sc1, ardelt_sc2, ardelt_ota1, ardelt_ota2, ardelt_comp, ardelt_clkgen, ardelt_bias, the first integrator ardelt_integ1 and the top ardelt |
 | layout/ | the script that draws ardelt_integ1 from the kit's PCells, the rule-margin script and the script that renders the layout picture |
-| rtl/ | sequencer, decimator and the d_cosim wrapper in SystemVerilog |
-| benches/ | ngspice decks; the whole-converter, noise, crossings and time-step benches in Python; the crossings and time-step configurations, which CI does not run |
-| ardelt/ | measurements, the ideal loop and the noise weighting |
+| rtl/ | sequencer, decimator, the d_cosim wrapper and the real-number model of the modulator in SystemVerilog |
+| benches/ | ngspice decks; the whole-converter, model, characterisation, noise, crossings and time-step benches in Python; the logic bench and reset test in SystemVerilog; the crossings and time-step configurations, which CI does not run |
+| flow/ | the OpenROAD flow script of the logic, its design configuration and constraints |
+| ardelt/ | measurements, the ideal loop, the noise weighting, the model's parameter extraction and runner, and the spectrum |
 | tests/ | pytest tests, with their own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (ardelt of kind models, integ1 of kind analog), the locked limits and the pending list |
-| doc/ | design review, design failures, crossings and the layout picture |
+| doc/ | datasheet, design review, design failures, crossings, the plots and the scripts that make the plots and the datasheet's electrical table |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Python module, Magic and Netgen (which `signoff` calls for extraction and LVS), Python 3 with numpy, scipy, matplotlib, pytest and klayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Python module, Magic and Netgen (which `signoff` calls for extraction and LVS), OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, pytest and klayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the logic and runs one whole conversion sequence at tt on both mismatch samples, printing the simulated time to standard error every minute; 76 minutes at tt in the CI run of f27d353, beside five other runs |
+| `make model` | characterises the blocks at tt and runs 4096 conversions of the model at bin 129 |
+| `make logic` | runs the logic bench and the reset test in Icarus |
+| `make flow` | takes the logic through the kit's OpenROAD flow and times it at the slow and fast corners |
+| `make plots` | redraws the datasheet's plots from build/signoff/ardelt, which a `signoff run` leaves |
 | `make layout` | draws build/ardelt_integ1.gds and prints its rule margins |
 | `make layout_picture` | renders doc/integ1_layout.png from the drawn cell |
 | `make crossings` | runs each block's shortest bench at the four crossing corners and writes doc/crossings.md (14 to 16 minutes of one core in the runs on f27d353 and 7082179) |
 | `make timestep` | the time-step study of the whole-converter deck, 20 clocks past the start of calibration at tt (53 minutes of one core, beside other runs) |
 | `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and calls `make check`. In the CI run of f27d353 the six whole-converter runs took 75 to 82 minutes each, all at once on eight cores, and the whole `.ci/run` took 84 minutes. Each run is allowed 118 minutes. The runs miss the plan's 25 minutes; the design failures note records the time-step study under Whole-converter bench.
+`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of 180889d the spec check, with the six whole-converter runs all at once on eight cores and each followed by its model replay, took 5659 s (94 minutes). The runs miss the plan's 25 minutes; the design failures note records the time-step study under Whole-converter bench.

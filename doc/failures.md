@@ -65,7 +65,9 @@ Each entry is a failure met while building the converter, with its cause and the
   - Pair nets 0.5 um apart gave XP to XN 46 fF and cut the ff, 85 °C margin to 61.2°. Each input and gain pair now has two empty tracks inside it.
   - With every pair ordered P then N, the N track of one pair lay next to the P track of the next (FBP to RPN 4.3 fF against FBN to RPP 0.3 fF). Every other pair is now turned over.
   The symmetric cell is 247 x 259 um against 212 x 222 um, and the worst OTA1 margin moved from 64.1° (ff, -40 °C) to 61.9° (tt, -40 °C, reset) in the CI run of f27d353.
-- **The calibrated gain fell by 1 % on the extracted cell.** The +0.4 V code read 3217 to 3219 in the CI run of f27d353, against 3248 to 3255 on the schematic and 3251 for the ideal loop, and the transfer error rose from 0.52 mV to 4.21 mV against 10 mV. The code at +0.4 V follows the ratio of Cs1 to Cr1, so the likely cause is wiring that couples the input and DAC bottom plates unequally to the right plates; we have not traced it, and the layout is unchanged for it.
+- **The calibrated gain fell by 1 % on the extracted cell.** The +0.4 V code read 3217 to 3219 in the CI run of f27d353, against 3248 to 3255 on the schematic and 3251 for the ideal loop, and the transfer error rose from 0.52 mV to 4.21 mV against 10 mV. The code at +0.4 V follows the ratio of the input step to the DAC step. The model's characterisation decks see the same loss in one cycle: on the extracted cell the DAC step is 0.7 % above Cr1/Ci1 and the input step 0.2 % below Cs1/Ci1 (model bench at tt), while the extracted netlist's Cs1, Cr1 and Ci1 have the schematic's areas. So the loss is not in the capacitor areas. The likely cause is the coupling of the switched plates into the summing nodes; we have not traced it, and the layout is unchanged for it.
+
+- **A fault's layout build failed beside another.** The kit's PCell library preprocesses its code into a file of fixed name in the temporary folder and deletes it after loading, so two `make layout` runs at once, as signoff's fault copies run them, removed each other's file (FileNotFoundError for via_stack_code_pre.py, in a CI run of the model's first commit, which was not kept in the history). `make layout` now gives KLayout a temporary folder of its own.
 
 ## Block benches
 
@@ -78,3 +80,22 @@ Each entry is a failure met while building the converter, with its cause and the
 
 - **Gate current noise dominated the estimate.** The bench's DC path across Ci turned the shot noise of the gate currents on the summing node into a flat low-frequency voltage below 200 Hz, 143 uV against 48 uV from the amplifier's channel noise. A reset conversion integrates such currents for one frame only, so the estimate keeps the channel, flicker and resistor noise of the amplifier and leaves the gate and junction currents out.
 - **The amplifier's share could not be told apart on the drawn cell.** The extracted ardelt_integ1 is flat, so its devices carry no instance path that names the amplifier. The estimate now keeps the channel, flicker and resistor noise of every device of the integrator in its integrating phase, the switches closed in PH2 included, and reads Cs1 and Ci1 from the capacitors between their nets, which the schematic and the extracted netlist share.
+
+## Real-number model
+
+- **The model bench's first conversion took the calibration input.** Icarus takes CAL's first step at reset, from unknown to 0, for a falling edge, so the bench's frame count started at time zero. The bench now counts frames from the first fall of CAL after CAL has been high.
+- **An exact 0.4 V input read 3250 in the model and 3247 in the Python ideal loop.** At exact fractions x2 can land on zero at a decision, and the two programs round it differently. The model bench's sweep and the known-answer tests use inputs off those fractions.
+- **A comparator offset sweep failed without a preset.** An unresolved comparison keeps the previous D, so a decision near the offset can repeat the one before it. Each sweep now starts from a preset of -0.1 V and rises.
+- **The characterised gain missed the whole converter's codes.** The model's a1_input/a1_reference has to reproduce the +0.4 V code to 0.37 % for the agreement limit of 1.5 mV, and the transistor codes of the CI run of f27d353 (3217 to 3219 at +0.4 V, -3220 to -3223 at -0.4 V) correspond to about 0.9905. In hand runs of the model bench and of scratch copies of its characterisation (`signoff sim` at one corner each), the ratio came out as follows:
+
+  | integrator deck | tt | ss | ff |
+  |---|---|---|---|
+  | pulse-source phases, x1 read at the end of PH2 | 0.9888 | 0.9899 | 0.9873 |
+  | the clock generator's phases, x1 read at the end of PH2 | 0.9897 | stopped | 0.9882 |
+  | pulse sources with the clock generator's spacing and 2 ns edges | 0.9890 | not run | 0.9875 |
+  | the same, with VREF through 1 kohm, or with the bias block | not run | not run | 0.9875, 0.9876 |
+  | decision sequences of the ideal loop in place of a held D | 0.9892 | not run | 0.9868 |
+  | the clock generator's phases, x1 read in the next PH1 after PH2 has opened | 0.9903 | 0.9908 | 0.9889 |
+
+  The pulse-source decks also gave a different input step with D = 1 and D = 0 (0.3324 and 0.3314 at tt), which the clock generator's phases removed. The decision sequences left 0.22 mV rms of each step unexplained; a term in the previous decision, -0.24 mV a step, took it to 0.03 mV at tt, but in the loop it averages into the DAC step. With the clock generator, Gear at reltol 1e-4 stopped with a time step too small at tt, so the deck takes the whole-converter bench's settings through its ramp (reltol 1e-3, chgtol 1e-16); at ss it still stopped until the supply ramped from zero, as in the clock bench. The bench now uses the last row. With each corner's parameters at zero mismatch the model read 0, 3220 and -3220 at tt, 0, 3221 and -3221 at ss, and 0, 3212 and -3215 at ff, at most 0.86 mV from the transistor codes of f27d353 (ff, sample 1). The remaining 0.16 % at ff is not traced.
+

@@ -124,16 +124,7 @@ VREF vref 0 {{vref}}
 Iib1 ib1 0 200n
 Iib2 ib2 0 100n
 
-* INTEGRATING PHASE, HELD
-Vph1 ph1 0 0
-Vph1b ph1b 0 {{vdd}}
-Vph2 ph2 0 {{vdd}}
-Vph2b ph2b 0 0
-Vrst rst 0 0
-Vcal cal 0 0
-Vd d 0 {{vdd}}
-Vdb db 0 0
-
+""" + noise_bench.HELD_PHASE + """
 * FIRST INTEGRATOR
 Vsourcep sourcep 0 0.6
 Vsourcen sourcen 0 0.6

@@ -14,6 +14,17 @@ PERIOD = 7.8125e-6
 LOWEST = 0.1
 MIM_DENSITY = 1.5e-15 / 1e-12      # F per m^2, the kit's cap_cmim
 
+HELD_PHASE = """* INTEGRATING PHASE, HELD
+Vph1 ph1 0 0
+Vph1b ph1b 0 {{vdd}}
+Vph2 ph2 0 {{vdd}}
+Vph2b ph2b 0 0
+Vrst rst 0 0
+Vcal cal 0 0
+Vd d 0 {{vdd}}
+Vdb db 0 0
+"""
+
 DECK = """ardelt first integrator: output noise in the integrating phase
 .include {header}
 .include {netlist}
@@ -23,16 +34,7 @@ VDD vdd 0 {{vdd}}
 VREF vref 0 {{vref}}
 Iib ib 0 200n
 
-* INTEGRATING PHASE, HELD
-Vph1 ph1 0 0
-Vph1b ph1b 0 {{vdd}}
-Vph2 ph2 0 {{vdd}}
-Vph2b ph2b 0 0
-Vrst rst 0 0
-Vcal cal 0 0
-Vd d 0 {{vdd}}
-Vdb db 0 0
-
+""" + HELD_PHASE + """
 * INPUT
 Vsrcp srcp 0 0.6 ac 1
 Vsrcn srcn 0 0.6

@@ -24,13 +24,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
 # CLOCK TREE
-# The Liberty fanout limit of 8 binds the tree's leaves and root too.
+# The Liberty's fanout limit of 8 binds the tree's leaves and root. At 100 um between buffers the
+# root drove all 16 leaf buffers, so branch buffers come every 20 um.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 20
 
 # ROUTING
 export FASTROUTE_TCL = $(ARDELT_FLOW_DIR)/fastroute.tcl
-
-# FILL
-# Decap cells beside signal wires break M1.b in the kit's deck.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

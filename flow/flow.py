@@ -89,6 +89,19 @@ def worst_slacks(by_corner):
     return setup, hold
 
 
+ELECTRICAL = ["max_slew_violations", "max_capacitance_violations", "max_fanout_violations"]
+
+
+def electrical_violations(reports):
+    """Slew, capacitance and fanout violations of the corner that has the most."""
+    if not reports:
+        raise FlowError("no corner was timed")
+    counts = {corner: sum(parse_figures(text, ELECTRICAL).values()) for corner, text in reports.items()}
+    if any(count != int(count) or count < 0 for count in counts.values()):
+        raise FlowError(f"violation counts are not whole numbers: {counts}")
+    return int(max(counts.values())), counts
+
+
 UNANNOTATED_LINE = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.\s*$")
 # CTS dummy loads drive no net, so they have no parasitics to annotate.
 DUMMY_LOAD = re.compile(r"^clkload\d+/\w+$")
@@ -244,6 +257,12 @@ report_checks -path_delay min -fields {{slew cap fanout}} -digits 4
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
+# ELECTRICAL RULES
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "figure max_slew_violations [sta::max_slew_violation_count]"
+puts "figure max_capacitance_violations [sta::max_capacitance_violation_count]"
+puts "figure max_fanout_violations [sta::max_fanout_violation_count]"
+
 # CELLS AND AREA
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
@@ -337,19 +356,22 @@ def main():
         antenna_violations = parse_antennas(read_report(folders["logs"] / "5_2_route.log"))
         markers = run_klayout_drc(out, folders)
         klayout_violations = sum(markers.values())
+        electrical, electrical_by_corner = electrical_violations(reports)
     except FlowError as error:
         print(f"flow.py: {error}", file=sys.stderr)
         return 1
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"drc_violations = {route_violations + antenna_violations + klayout_violations}")
+    print(f"drc_violations = {route_violations + antenna_violations + klayout_violations + electrical}")
     for corner, (corner_setup, corner_hold) in by_corner.items():
         print(f"setup_slack_{corner}_ns = {corner_setup:.4f}")
         print(f"hold_slack_{corner}_ns = {corner_hold:.4f}")
     print(f"route_drc_violations = {route_violations}")
     print(f"antenna_violations = {antenna_violations}")
     print(f"klayout_drc_violations = {klayout_violations}")
+    for corner, count in electrical_by_corner.items():
+        print(f"electrical_violations_{corner} = {count:.0f}")
     for rule, count in sorted(markers.items()):
         print(f"klayout_drc_{re.sub(r'[^A-Za-z0-9]', '_', rule)} = {count}")
     print(f"cell_count = {int(figures['cell_count'])}")

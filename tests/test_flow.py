@@ -18,18 +18,18 @@ def case(name):
 # TIMING REPORTS
 
 def test_slow_corner_slacks():
-    assert flow.parse_slacks(case("flow_timing_slow.rpt")) == (780.8721, 0.2681)
+    assert flow.parse_slacks(case("flow_timing_slow.rpt")) == (780.8698, 0.2550)
 
 
 def test_fast_corner_slacks():
-    assert flow.parse_slacks(case("flow_timing_fast.rpt")) == (781.0964, 0.1123)
+    assert flow.parse_slacks(case("flow_timing_fast.rpt")) == (781.0958, 0.1075)
 
 
 def test_worst_over_corners_in_both_orders():
     slow = flow.parse_slacks(case("flow_timing_slow.rpt"))
     fast = flow.parse_slacks(case("flow_timing_fast.rpt"))
-    assert flow.worst_slacks({"slow": slow, "fast": fast}) == (780.8721, 0.1123)
-    assert flow.worst_slacks({"fast": fast, "slow": slow}) == (780.8721, 0.1123)
+    assert flow.worst_slacks({"slow": slow, "fast": fast}) == (780.8698, 0.1075)
+    assert flow.worst_slacks({"fast": fast, "slow": slow}) == (780.8698, 0.1075)
 
 
 def test_negative_slack_is_the_worst():
@@ -43,7 +43,38 @@ def test_no_corner_raises():
 
 def test_figures():
     figures = flow.parse_figures(case("flow_timing_slow.rpt"), ["cell_count", "cell_area_um2", "core_area_um2"])
-    assert figures == {"cell_count": 583, "cell_area_um2": 9021.2, "core_area_um2": 23442.0}
+    assert figures == {"cell_count": 598, "cell_area_um2": 9672.6, "core_area_um2": 23442.0}
+
+
+# ELECTRICAL RULES
+
+def electrical_report(slew, capacitance, fanout):
+    return (f"figure max_slew_violations {slew}\nfigure max_capacitance_violations {capacitance}\n"
+            f"figure max_fanout_violations {fanout}\n")
+
+
+def test_electrical_violations_of_the_routed_logic():
+    reports = {"slow": case("flow_timing_slow.rpt"), "fast": case("flow_timing_fast.rpt")}
+    assert flow.electrical_violations(reports)[0] == 0
+
+
+def test_electrical_violations_take_the_worse_corner_in_both_orders():
+    one = electrical_report(0, 0, 1)
+    three = electrical_report(2, 1, 0)
+    assert flow.electrical_violations({"slow": one, "fast": three}) == (3, {"slow": 1, "fast": 3})
+    assert flow.electrical_violations({"slow": three, "fast": one}) == (3, {"slow": 3, "fast": 1})
+
+
+@pytest.mark.parametrize("reports", [
+    {},
+    {"slow": "figure max_slew_violations 0\nfigure max_fanout_violations 1\n"},
+    {"slow": electrical_report(0, 0, "x")},
+    {"slow": electrical_report(0, 0, 1.5)},
+    {"slow": electrical_report(0, -1, 0)},
+])
+def test_missing_or_garbled_electrical_counts_raise(reports):
+    with pytest.raises(flow.FlowError):
+        flow.electrical_violations(reports)
 
 
 def test_dummy_loads_need_no_parasitics():
@@ -56,11 +87,11 @@ def test_driver_without_parasitics_is_named():
 
 
 @pytest.mark.parametrize("change", [
-    ("worst slack min 0.2681\n", ""),
-    ("worst slack max 780.8721", "worst slack max nan"),
-    ("worst slack max 780.8721", "worst slack max 7x0.8"),
-    ("worst slack min 0.2681", "worst slack min 1e+30"),
-    ("worst slack min 0.2681", "worst slack min 0.2681\nworst slack min 0.3"),
+    ("worst slack min 0.2550\n", ""),
+    ("worst slack max 780.8698", "worst slack max nan"),
+    ("worst slack max 780.8698", "worst slack max 7x0.8"),
+    ("worst slack min 0.2550", "worst slack min 1e+30"),
+    ("worst slack min 0.2550", "worst slack min 0.2550\nworst slack min 0.3"),
     (" time 1ns", " time 1ps"),
 ])
 def test_garbled_timing_report_raises(change):

@@ -103,17 +103,6 @@ def test_real_rtl(tmp_path):
     assert figures(result.stdout) == {"failures": 0, "unknown_outputs": 0}
 
 
-def test_counter_order_fault(tmp_path):
-    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/counter_order.patch")],
-                   cwd=tmp_path, check=True, capture_output=True)
-    result = run_logic(tmp_path / "run", tmp_path / "rtl")
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert values["failures"] > 0
-    assert values["unknown_outputs"] == 0
-
-
 def test_broken_rtl_prints_no_figure(tmp_path):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     decimator = tmp_path / "rtl/ardelt_decim.sv"

@@ -112,7 +112,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make model` | characterises the blocks at tt and runs 4096 conversions of the model at bin 129 |
 | `make logic` | runs the logic bench and the reset test in Icarus |
 | `make flow` | takes the logic through the kit's OpenROAD flow and times it at the slow and fast corners |
-| `make plots` | redraws the datasheet's plots from build/signoff/ardelt, which a `signoff run` leaves |
+| `make plots` | redraws the datasheet's plots from build/signoff/ardelt/spec, which a `signoff run` leaves |
 | `make layout` | draws build/ardelt_integ1.gds and prints its rule margins |
 | `make layout_picture` | renders doc/integ1_layout.png from the drawn cell |
 | `make crossings` | runs each block's shortest bench at the four crossing corners and writes doc/crossings.md (14 to 16 minutes of one core in the runs on f27d353 and 7082179) |

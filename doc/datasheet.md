@@ -124,7 +124,7 @@ doc/plots.py draws these from the run folders of the CI run of 11225b7: the tran
 - The model takes its parameters from short decks of the blocks that its bench runs at the corner being judged: the one-cycle steps of each integrator with the clock generator's phases, each amplifier's DC gain in its integrator, the swing of each integrator driven past its rail, the comparator's flip point, and the noise sizes of the noise bench. The adc bench runs the same characterisation on its own mismatch sample and replays its three inputs on the model without noise, which gives the model agreement row.
 - The noise figure is an estimate from .noise of the first integrator in its integrating phase, weighted by the conversion's response, plus the sampled kT/C. ngspice devices are silent in a transient, so the transistor runs carry no noise, and the model adds it from a seeded generator.
 - The logic's timing is that of the kit's standard cells through the OpenROAD flow, at the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate.
-- The 70 dB stretch SNDR is out of reach for this loop: 128 cycles with this filter leave 71.1 dB without noise (a hand run of the model with ideal parameters), and the sampled kT/C of 250 fF costs more than the remaining margin.
+- The 70 dB stretch SNDR is out of reach for this loop with Cs1 at 250 fF: 128 cycles with this filter leave 71.1 dB without noise (a hand run of the model with its ideal coefficients), and the noise costs more than the remaining margin. Hand runs of the model with the ff parameters of the CI run of 11225b7 gave at best 69.9 dB with Cs1 doubled and the amplifier noise halved; the design failures note has the runs.
 
 ## Not covered
 

@@ -65,8 +65,7 @@ Each entry is a failure met while building the converter, with its cause and the
   - Pair nets 0.5 um apart gave XP to XN 46 fF and cut the ff, 85 °C margin to 61.2°. Each input and gain pair now has two empty tracks inside it.
   - With every pair ordered P then N, the N track of one pair lay next to the P track of the next (FBP to RPN 4.3 fF against FBN to RPP 0.3 fF). Every other pair is now turned over.
   The symmetric cell is 247 x 259 um against 212 x 222 um, and the worst OTA1 margin moved from 64.1° (ff, -40 °C) to 61.9° (tt, -40 °C, reset) in the CI run of f27d353.
-- **The calibrated gain fell by 1 % on the extracted cell.** The +0.4 V code read 3217 to 3219 in the CI run of f27d353, against 3248 to 3255 on the schematic and 3251 for the ideal loop, and the transfer error rose from 0.52 mV to 4.21 mV against 10 mV. The code at +0.4 V follows the ratio of the input step to the DAC step. The model's characterisation decks see the same loss in one cycle: on the extracted cell the DAC step is 0.7 % above Cr1/Ci1 and the input step 0.2 % below Cs1/Ci1 (model bench at tt), while the extracted netlist's Cs1, Cr1 and Ci1 have the schematic's areas. So the loss is not in the capacitor areas. The likely cause is the coupling of the switched plates into the summing nodes; we have not traced it, and the layout is unchanged for it.
-
+- **The calibrated gain fell by 1 % on the extracted cell.** The +0.4 V code read 3217 to 3219 in the CI run of f27d353, against 3248 to 3255 on the schematic and 3251 for the ideal loop, and the transfer error rose from 0.52 mV to 4.21 mV against 10 mV. The code at +0.4 V follows the ratio of the input step to the DAC step. The model's characterisation decks see the same loss in one cycle: on the extracted cell the DAC step is 0.7 % above Cr1/Ci1 and the input step 0.2 % below Cs1/Ci1 (model bench at tt in the CI run of 11225b7), while the extracted netlist's Cs1, Cr1 and Ci1 have the schematic's areas. So the loss is not in the capacitor areas. The likely cause is the coupling of the switched plates into the summing nodes; we have not traced it, and the layout is unchanged for it.
 - **A fault's layout build failed beside another.** The kit's PCell library preprocesses its code into a file of fixed name in the temporary folder and deletes it after loading, so two `make layout` runs at once, as signoff's fault copies run them, removed each other's file (FileNotFoundError for via_stack_code_pre.py, in a CI run of the model's first commit, which was not kept in the history). `make layout` now gives KLayout a temporary folder of its own.
 
 ## Block benches
@@ -98,4 +97,12 @@ Each entry is a failure met while building the converter, with its cause and the
   | the clock generator's phases, x1 read in the next PH1 after PH2 has opened | 0.9903 | 0.9908 | 0.9889 |
 
   The pulse-source decks also gave a different input step with D = 1 and D = 0 (0.3324 and 0.3314 at tt), which the clock generator's phases removed. The decision sequences left 0.22 mV rms of each step unexplained; a term in the previous decision, -0.24 mV a step, took it to 0.03 mV at tt, but in the loop it averages into the DAC step. With the clock generator, Gear at reltol 1e-4 stopped with a time step too small at tt, so the deck takes the whole-converter bench's settings through its ramp (reltol 1e-3, chgtol 1e-16); at ss it still stopped until the supply ramped from zero, as in the clock bench. The bench now uses the last row. With each corner's parameters at zero mismatch the model read 0, 3220 and -3220 at tt, 0, 3221 and -3221 at ss, and 0, 3212 and -3215 at ff, at most 0.86 mV from the transistor codes of f27d353 (ff, sample 1). The remaining 0.16 % at ff is not traced.
+- **The SNDR stretch of 70 dB was missed: 68.12 dB at ff**, 68.94 dB at tt and 69.37 dB at ss (model bench, CI run of 11225b7). The plan keeps Cs1 at 250 fF and shows by analysis that 128 cycles of this loop leave little above 70 dB. Three hand runs of the model with the ff parameters that the model bench printed in that run, at seeds 1, 2 and 3:
+  - Cs1 doubled, so the sampled kT/C noise falls by √2: 68.50, 68.46 and 68.38 dB.
+  - Cs1 doubled and the amplifier noise halved: 69.74, 69.88 and 69.83 dB.
+  - No noise at all: 71.01 dB, against 71.09 dB for the ideal coefficients.
+  Reaching 70 dB needs the noise power at about a third of today's, so Cs1, Ci1 and the amplifier currents about 3.6 times larger, which the plan does not take; it names extended counting as the way past 70 dB. The row stays printed and unmet, and signoff/pending lists it.
 
+## Logic flow
+
+- **The clock tree's root drove 16 buffers against the Liberty's fanout limit of 8, and the flow script did not count it.** With 100 um between clock buffers, the root buffer clkbuf_0_ckl drove 16 buffers. The flow's own report listed it (max fanout violation count 1 in the CI run of 11225b7), but the flow script counted only the router's DRC, the antenna check and the kit's KLayout DRC, and printed 0. The script now adds the slew, capacitance and fanout violations of the worse timing corner, and branch buffers every 20 um leave none (`make flow`, 0 violations, setup slack 780.87 ns and hold slack 0.1075 ns).

@@ -34,8 +34,8 @@ Every figure below comes from the CI run of commit 11225b7 (`.ci/run` in a clean
 | SNDR, 0.4 V sine at bin 129 of 4096 conversions, model | 68.12 dB | 62 dB (70 dB stretch, unmet) | ff |
 | failed checks of the logic bench around the model | 0 | 0 | Icarus |
 | unknown output bits after reset | 0 | 0 | Icarus |
-| setup and hold slack of the routed logic, 5 % derate | 780.9 ns, 0.112 ns | 0 ns | slow and fast standard-cell corners |
-| violations left in the routed logic | 0 | 0 | router and the kit's KLayout DRC |
+| setup and hold slack of the routed logic, 5 % derate | 780.9 ns, 0.108 ns | 0 ns | slow and fast standard-cell corners |
+| violations left in the routed logic | 0 | 0 | router, antenna check, the kit's KLayout DRC and the slew, capacitance and fanout checks |
 | OTA1 phase margin, worst of PH1, PH2 and reset, extracted | 61.9° | 60° | tt, -40 °C, reset |
 | OTA1 common-mode loop phase margin, extracted | 88.7° | 45° | ff, 85 °C |
 | OTA1 DC gain, extracted | 73.9 to 89.6 dB | reported | ff (85 °C) to ss (-40 °C) |

@@ -19,7 +19,7 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 ## Results
 
-Every figure below comes from the CI run of commit 11225b7 (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
+Every figure below comes from the CI run of commit a27bb40 (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
 
 | figure | result | limit | where |
 |---|---|---|---|
@@ -119,4 +119,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make timestep` | the time-step study of the whole-converter deck, 20 clocks past the start of calibration at tt (53 minutes of one core, beside other runs) |
 | `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of 11225b7 the spec check, with the six whole-converter runs all at once on eight cores and each followed by its model replay, took 4746 s (79 minutes), and the whole of `.ci/run` 87 minutes. The runs miss the plan's 25 minutes and the whole CI misses the specification's aim of 30 minutes; the design failures note records the time-step study under Whole-converter bench.
+`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of a27bb40 the spec check, with the six whole-converter runs all at once on eight cores and each followed by its model replay, took 5509 s (92 minutes), the faults 494 s, and the whole of `.ci/run` 101 minutes. The runs miss the plan's 25 minutes and the whole CI misses the specification's aim of 30 minutes; the design failures note records the time-step study under Whole-converter bench.

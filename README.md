@@ -119,4 +119,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make timestep` | the time-step study of the whole-converter deck, 20 clocks past the start of calibration at tt (53 minutes of one core, beside other runs) |
 | `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of a27bb40 the spec check, with the six whole-converter runs all at once on eight cores and each followed by its model replay, took 5509 s (92 minutes), the faults 494 s, and the whole of `.ci/run` 101 minutes. The runs miss the plan's 25 minutes and the whole CI misses the specification's aim of 30 minutes; the design failures note records the time-step study under Whole-converter bench.
+`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of a27bb40 the spec check, with the six whole-converter runs all at once on eight cores and each followed by its model replay, took 5509 s (92 minutes), the faults 494 s, and the whole of `.ci/run` 101 minutes. The runs miss the plan's 25 minutes and the whole CI misses the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-step study under Whole-converter bench.

@@ -1,8 +1,12 @@
+import multiprocessing
 import os
+import queue
 import shutil
+import signal
 import sys
 import threading
 import time
+import traceback
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -189,12 +193,61 @@ def model_codes(environment, folder):
 
     The transistor run is noiseless, so the replay leaves the model's noise out.
     """
-    blocks = folder / "characterise"
+    blocks = Path(folder) / "characterise"
     blocks.mkdir(exist_ok=True)
     parameters = characterise(environment, blocks)
     quiet = dict(parameters, noise_cycle=0.0, noise_frame=0.0)
-    vvp = model.compile_model(folder)
+    vvp = model.compile_model(blocks)
     return model.steps(vvp, quiet, INPUTS, calibration_input=CALIBRATION_INPUT)
+
+
+def _replay(environment, folder, results):
+    # own process group, so that stopping the replay ends its ngspice runs too
+    os.setpgrp()
+    # the replay's figures are not the bench's, so nothing of it reaches standard output
+    os.dup2(2, 1)
+    sys.stdout = sys.stderr
+    try:
+        results.put(("codes", model_codes(environment, folder)))
+    except BaseException:
+        results.put(("error", traceback.format_exc()))
+
+
+class Replay:
+    """The model replay as a second process on its own folder, beside the transistor run.
+
+    It needs only the corner and the netlist, so it starts with the transistor run and adds
+    nothing to the wall time unless it outlasts it.
+    """
+
+    def __init__(self, environment, folder):
+        context = multiprocessing.get_context("fork")
+        self.results = context.Queue()
+        self.process = context.Process(target=_replay, args=(environment, folder, self.results))
+        self.process.start()
+
+    def codes(self):
+        """The replay's codes, waiting for it to end; a SimulationError when it failed or crashed."""
+        while True:
+            try:
+                kind, value = self.results.get(timeout=5)
+                break
+            except queue.Empty:
+                if not self.process.is_alive():
+                    raise spice.SimulationError(
+                        f"the model replay ended with {self.process.exitcode} and no answer")
+        self.process.join()
+        if kind != "codes":
+            raise spice.SimulationError(f"the model replay failed:\n{value}")
+        return value
+
+    def stop(self):
+        if self.process.is_alive():
+            try:
+                os.killpg(self.process.pid, signal.SIGTERM)
+            except ProcessLookupError:
+                pass
+        self.process.join()
 
 
 def model_error(model_codes, codes, vref):
@@ -230,26 +283,40 @@ def main():
     shutil.copy(vvp, folder / vvp.name)
     spice.write_spiceinit(folder)
     deck = write_deck(environment, folder)
+    replay_folder = folder / "replay"
+    replay_folder.mkdir(exist_ok=True)
+    replay = Replay(environment, replay_folder)
     finished = threading.Event()
     reporter = threading.Thread(target=report_progress, daemon=True,
                                 args=(folder / "adc.err", environment["SIGNOFF_CORNER"], finished))
     reporter.start()
     try:
         log = spice.run_ngspice(deck, folder, timeout=float(os.environ.get("ARDELT_TIMEOUT", 7080)))
+        vref = float(os.environ.get("SIGNOFF_VREF", 0.5))
+        results = measure(log, vref)
+    except BaseException:
+        replay.stop()
+        raise
     finally:
         finished.set()
-    vref = float(os.environ.get("SIGNOFF_VREF", 0.5))
-    results = measure(log, vref)
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
+    # A failed replay leaves model_error_mv unprinted, so only the model agreement row fails.
     transistors = [results[name] for name in ("code_zero", "code_plus", "code_minus") if name in results]
-    if len(transistors) == len(INPUTS):
-        replay = model_codes(environment, folder)
-        for name, code in zip(["model_code_zero", "model_code_plus", "model_code_minus"], replay):
-            print(f"{name} = {code}")
-        print(f"model_error_mv = {1e3 * model_error(replay, transistors, vref):.6g}")
-
+    if len(transistors) != len(INPUTS):
+        replay.stop()
+        return
+    try:
+        codes = replay.codes()
+        error = model_error(codes, transistors, vref)
+    except spice.SimulationError as failure:
+        print(f"adc: {failure}", file=sys.stderr, flush=True)
+        print("model_replay_failed = 1", flush=True)
+        return
+    for name, code in zip(["model_code_zero", "model_code_plus", "model_code_minus"], codes):
+        print(f"{name} = {code}")
+    print(f"model_error_mv = {1e3 * error:.6g}")
 
 if __name__ == "__main__":
     main()

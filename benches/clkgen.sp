@@ -1,6 +1,8 @@
 ardelt clock generator: phase widths, non-overlap and early-to-late spacing
 .include ../analog/ardelt_clkgen.spice
 .include ../analog/ardelt_sc1.spice
+.include ../analog/ardelt_ota1.spice
+.include ../analog/ardelt_integ1.spice
 .include ../analog/ardelt_sc2.spice
 
 * SUPPLIES
@@ -17,8 +19,10 @@ Xclkbuf clk clkdrv vdd 0 sg13g2_inv_1
 Xdut clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe ckl vdd 0 ardelt_clkgen
 
 * REAL LOADS
-* summing nodes held at VREF, as the OTAs hold them
-Xload1 vip vin vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 0 vdd 0 ardelt_sc1
+* The first integrator as the whole converter holds it, reset in each PH1 so that it stays in
+* range with D held; the second network's summing nodes held at VREF, as OTA2 holds them.
+Xload1 vip vin vref o1p o1n o1p o1n ib1 cm1 cm1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 vdd vdd 0 ardelt_integ1
+Iib1 ib1 0 200n
 Xload2 vip vin vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 vdd 0 ardelt_sc2
 Vinp vip 0 0.6
 Vinn vin 0 0.6

@@ -2,6 +2,8 @@ ardelt comparator: a 10 uV or tied input keeps D or moves it cleanly, never D = 
 .include ../analog/ardelt_comp.spice
 .include ../analog/ardelt_clkgen.spice
 .include ../analog/ardelt_sc1.spice
+.include ../analog/ardelt_ota1.spice
+.include ../analog/ardelt_integ1.spice
 .include ../analog/ardelt_sc2.spice
 
 * SUPPLIES
@@ -43,7 +45,8 @@ Rinn insrcn inn 10k
 Xdut inp inn strobe rst d db vddcomp 0 ardelt_comp
 
 * REAL LOADS
-Xload1 vip vin vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 rst vdd 0 ardelt_sc1
+Xload1 vip vin vref o1p o1n o1p o1n ib1 cm1 cm1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 rst vdd 0 ardelt_integ1
+Iib1 ib1 0 200n
 Xload2 vref vref vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db rst vdd 0 ardelt_sc2
 Vinp vip 0 0.6
 Vinn vin 0 0.6

@@ -1,3 +1,7 @@
+import os
+import subprocess
+import time
+
 import numpy as np
 import pytest
 
@@ -104,3 +108,54 @@ def test_model_error_needs_the_same_conversions(replay, codes):
     adc = adc_bench()
     with pytest.raises(adc.spice.SimulationError):
         adc.model_error(replay, codes, 0.5)
+
+
+def test_replay_runs_beside_and_returns_its_codes(tmp_path):
+    adc = adc_bench()
+    adc.model_codes = lambda environment, folder: [-1, 3218, -3222]
+    assert adc.Replay({}, tmp_path).codes() == [-1, 3218, -3222]
+
+
+def test_replay_failure_is_a_simulation_error(tmp_path):
+    adc = adc_bench()
+
+    def fails(environment, folder):
+        raise adc.spice.SimulationError("flip_bracket: decisions do not rise with the input")
+
+    adc.model_codes = fails
+    with pytest.raises(adc.spice.SimulationError, match="decisions do not rise"):
+        adc.Replay({}, tmp_path).codes()
+
+
+def test_replay_that_dies_is_a_simulation_error(tmp_path):
+    adc = adc_bench()
+    adc.model_codes = lambda environment, folder: os._exit(3)
+    with pytest.raises(adc.spice.SimulationError, match="ended with 3"):
+        adc.Replay({}, tmp_path).codes()
+
+
+def test_stopped_replay_ends_its_children(tmp_path):
+    adc = adc_bench()
+    marker = tmp_path / "child.pid"
+
+    def waits(environment, folder):
+        child = subprocess.Popen(["sleep", "60"])
+        marker.write_text(str(child.pid))
+        child.wait()
+
+    adc.model_codes = waits
+    replay = adc.Replay({}, tmp_path)
+    for _ in range(100):
+        if marker.exists() and marker.read_text():
+            break
+        time.sleep(0.05)
+    child = int(marker.read_text())
+    replay.stop()
+    for _ in range(100):
+        try:
+            os.kill(child, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.05)
+    else:
+        pytest.fail("the replay's child outlived stop()")

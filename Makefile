@@ -2,7 +2,7 @@ RTL := rtl/ardelt_seq.sv rtl/ardelt_decim.sv rtl/ardelt_logic.sv rtl/ardelt_cosi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim model logic flow plots check test layout layout_picture crossings timestep clean
+.PHONY: all sim model logic flow plots check test layout layout_picture crossings timestep points clean
 
 all: build/ardelt_cosim.vvp
 
@@ -43,6 +43,9 @@ crossings: all
 
 timestep: all
 	signoff sim benches/timestep.toml timestep --corner tt --samples 0 -j 1 --out build/timestep
+
+points: all
+	signoff sim benches/timestep.toml points --corner tt --samples 0 -j 1 --out build/points
 
 check: test layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

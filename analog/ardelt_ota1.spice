@@ -42,12 +42,13 @@ XMdrvp CASP FIRSTP VSS VSS sg13_lv_nmos w=2u l=1u
 XMdrvn CASN FIRSTN VSS VSS sg13_lv_nmos w=2u l=1u
 
 * COMPENSATION
-* 408 fF Miller capacitors and about 340 kohm (3/gm of the second stage), sized on the extracted cell,
-* whose wiring took 12 degrees at ff, 85 C
+* 408 fF Miller capacitors and about 320 kohm, sized on the extracted cell, whose wiring took 12 degrees
+* at ff, 85 C; a longer resistor lowers the zero and lifts the reset crossover at -40 C, a shorter one loses
+* the zero's lead at 85 C, where the second stage's gm is lowest
 XCcp OUTP ZEROP cap_cmim w=16.5u l=16.5u
 XCcn OUTN ZERON cap_cmim w=16.5u l=16.5u
-XRzp ZEROP FIRSTP VSS rppd w=0.5u l=110u b=5
-XRzn ZERON FIRSTN VSS rppd w=0.5u l=110u b=5
+XRzp ZEROP FIRSTP VSS rppd w=0.5u l=104u b=5
+XRzn ZERON FIRSTN VSS rppd w=0.5u l=104u b=5
 
 * COMMON-MODE SENSE
 * 40 fF sense capacitors hold the output common mode on CMS

@@ -81,23 +81,42 @@ def saturation_limit(rising, falling, flat=0.5):
 
 # DECISION SWEEPS
 
-def flip_bracket(inputs, decisions):
-    """Largest input decided 0 and smallest decided 1 in a sweep of strobed decisions."""
+def _band(inputs, decisions):
+    """Inputs of a sweep with the smallest input decided 1 and the largest decided 0."""
     inputs = _finite_vector(inputs, "inputs", least=2)
     decisions = np.asarray(decisions)
-    if len(decisions) != len(inputs):
+    if decisions.shape != inputs.shape:
         raise ValueError("inputs and decisions differ in length")
     if not np.isin(decisions, (0, 1)).all():
         raise ValueError("decisions must be 0 or 1")
     if decisions.all() or not decisions.any():
         raise ValueError("no flip in the sweep")
-    below = inputs[decisions == 0].max()
-    above = inputs[decisions == 1].min()
-    if below >= above:
-        raise ValueError("decisions do not rise with the input")
-    return float(below), float(above)
+    lowest_one = inputs[decisions == 1].min()
+    highest_zero = inputs[decisions == 0].max()
+    if not (inputs.min() < lowest_one and inputs.max() > highest_zero):
+        raise ValueError("the sweep does not start decided 0 and end decided 1")
+    return inputs, lowest_one, highest_zero
+
+
+def flip_bracket(inputs, decisions):
+    """Nearest inputs outside the band where decisions flip, decided 0 below it and 1 above it.
+
+    The band runs from the smallest input decided 1 to the largest decided 0. In a clean sweep
+    these are neighbours and the bracket is the band itself.
+    """
+    inputs, lowest_one, highest_zero = _band(inputs, decisions)
+    return float(inputs[inputs < lowest_one].max()), float(inputs[inputs > highest_zero].min())
+
+
+def flip_band(inputs, decisions):
+    """Flip and band width of a sweep whose decisions need not rise monotonically.
+
+    The flip is the middle of the largest input decided 0 and the smallest decided 1. The width
+    is how far the largest 0 lies above the smallest 1, zero for a clean sweep.
+    """
+    _, lowest_one, highest_zero = _band(inputs, decisions)
+    return float(0.5 * (highest_zero + lowest_one)), float(max(highest_zero - lowest_one, 0.0))
 
 
 def flip_point(inputs, decisions):
-    below, above = flip_bracket(inputs, decisions)
-    return 0.5 * (below + above)
+    return flip_band(inputs, decisions)[0]

@@ -159,3 +159,39 @@ def parse_ascii_raw(text):
     except ValueError:
         raise SimulationError("garbled value in the raw file")
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# BINARY RAW FILES
+
+def read_binary_raw(path):
+    """Real vectors of an ngspice binary raw file of one plot, as {name: array}.
+
+    A name that recurs keeps every copy, the later ones as NAME#2, NAME#3 and so on.
+    """
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not an ngspice binary raw file")
+    lines = data[:marker].decode(errors="replace").splitlines()
+    try:
+        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1].split()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        listed = [line.split()[1] for line in lines[start:start + count]]
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"garbled header in {path}")
+    if "complex" in flags:
+        raise SimulationError(f"{path} holds complex vectors")
+    if len(listed) != count:
+        raise SimulationError(f"{path} names {len(listed)} vectors, {count} expected")
+    names = []
+    seen = {}
+    for name in listed:
+        seen[name] = seen.get(name, 0) + 1
+        names.append(name if seen[name] == 1 else f"{name}#{seen[name]}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * points * count:
+        raise SimulationError(f"{path} holds {len(body)} bytes of values, {8 * points * count} expected")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}

@@ -86,12 +86,12 @@ Aready [ready] [ready_monitor] ready_bridge
 * chgtol sized to the femtofarad nodes of the comparator and the switch logic, whose charge
 * the default of 1e-14 C left out of the time-step control
 .option {ramp_solver}
-.tran {step} {stop} 0 {maxstep}
+.tran {step} {stop} {start} {maxstep}
 
 .control
 * trtol 1, the XSPICE default, stated: at 7 the Newton iterations left the rails at most clock edges
 set xtrtol=1
-save v(vdd) i(Vsupply) v(ready_monitor) v(vinp) v(vinn) {state_nodes}
+save {saved}
 stop when time > {switch}
 run
 delete all
@@ -115,18 +115,26 @@ eprint {logic} {codes}
 """
 
 
-def write_deck(environment, folder, stop=STOP, solver=SOLVER, states=False, name="adc"):
-    """The whole-converter deck; with states, it also writes x1 and x2 at every point to states.txt."""
+def write_deck(environment, folder, stop=STOP, solver=SOLVER, states=False, name="adc", start=0, raw=None):
+    """The whole-converter deck; with states, it also writes x1 and x2 at every point to states.txt.
+
+    With raw, it saves every node from start on and writes them to that binary raw file.
+    """
     state_nodes = "v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n)" if states else ""
-    state_print = ("wrdata states.txt v(xadc.o1p)-v(xadc.o1n) v(xadc.o2p)-v(xadc.o2n)"
-                   if states else "")
+    saved = "all" if raw else f"v(vdd) i(Vsupply) v(ready_monitor) v(vinp) v(vinn) {state_nodes}"
+    printed = []
+    if states:
+        printed.append("wrdata states.txt v(xadc.o1p)-v(xadc.o1n) v(xadc.o2p)-v(xadc.o2n)")
+    if raw:
+        printed += ["set filetype=binary", f"write {raw}"]
+    state_print = "\n".join(printed)
     deck = DECK.format(
         header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
         root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
         rate=1 / PERIOD, calibration=CALIBRATION_INPUT, first=INPUTS[0], second=INPUTS[1],
         third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
         step=STEP, stop=stop, maxstep=solver.maxstep, ramp_solver=solver.ramp,
-        run_solver=solver.run, switch=solver.switch, state_nodes=state_nodes,
+        run_solver=solver.run, switch=solver.switch, saved=saved, start=start,
         state_print=state_print)
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)

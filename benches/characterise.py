@@ -29,6 +29,14 @@ EDGE = 10e-9
 SETTLE = 3
 MAXSTEP = 20e-9
 TIMEOUT = 600
+# With MAXSTEP alone ngspice took 0.1 to 0.35 ns steps through the latch's regeneration, YP - YN
+# changed sign from one step to the next, and decisions within 0.5 mV of the flip came out of
+# order. A breakpoint every REGENERATION_STEP for REGENERATION after each STROBE edge holds the
+# step there; 50 uV from the flip the latch took 4 ns to split at ss, and 100 ps steps moved the
+# flip by one sweep step against 20 ps.
+FIRST_STROBE = 7.837e-6
+REGENERATION = 5e-9
+REGENERATION_STEP = 50e-12
 
 Case = namedtuple("Case", "input decision cycles")
 
@@ -178,7 +186,7 @@ VREF vref 0 {{vref}}
 
 * STROBE AND RESET
 * STROBE follows PH1D from the second clock; RST holds D = 1 through the first.
-Vstrobe strobe 0 pulse(0 {{vdd}} 7.837u 1n 1n 3.8555u {period})
+Vstrobe strobe 0 pulse(0 {{vdd}} {first_strobe} 1n 1n 3.8555u {period})
 Vrst rst 0 pwl(0 {{vdd}} {reset_end} {{vdd}} {reset_fall} 0)
 
 * INPUT
@@ -189,6 +197,11 @@ Bpositive positive_source 0 V = v(vref) + v(difference)/2
 Bnegative negative_source 0 V = v(vref) - v(difference)/2
 Rpositive positive_source inp 10k
 Rnegative negative_source inn 10k
+
+* STEP CONTROL
+* corners of this source are breakpoints, so they bound the step through each regeneration
+Vbreakpoints breakpoints 0 {breakpoints}
+Rbreakpoints breakpoints 0 1k
 
 * DEVICE UNDER TEST
 Xdut inp inn strobe rst d db vdd 0 ardelt_comp
@@ -214,6 +227,17 @@ def pwl(levels, changes):
     for time, before, after in zip(changes, levels, levels[1:]):
         points.append(f"{time:.10g} {before} {time + EDGE:.10g} {after}")
     return "pwl(" + " ".join(points) + ")"
+
+
+def strobe_breakpoints(strobes):
+    """A PWL source with a corner every REGENERATION_STEP through REGENERATION after each strobe edge."""
+    count = int(round(REGENERATION / REGENERATION_STEP))
+    lines = []
+    for strobe in range(strobes):
+        start = FIRST_STROBE + strobe * PERIOD
+        corners = [f"{start + step * REGENERATION_STEP:.10g} {step % 2}" for step in range(count + 1)]
+        lines += ["+ " + " ".join(corners[first:first + 10]) for first in range(0, len(corners), 10)]
+    return "pwl(0 0\n" + "\n".join(lines) + ")"
 
 
 def reset_clocks(cases, settle=SETTLE):
@@ -322,7 +346,8 @@ def decisions(name, inputs, environment, folder):
     changes = [clock * PERIOD + INPUT_CHANGE for clock in range(1, len(inputs))]
     text = COMPARATOR_DECK.format(
         header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"], period=PERIOD,
-        reset_end=RESET_END, reset_fall=RESET_END + EDGE, difference=pwl(list(inputs), changes),
+        first_strobe=FIRST_STROBE, reset_end=RESET_END, reset_fall=RESET_END + EDGE,
+        difference=pwl(list(inputs), changes), breakpoints=strobe_breakpoints(len(inputs)),
         stop=(len(inputs) + 1) * PERIOD, maxstep=MAXSTEP, raw=raw)
     run_deck(name, text, folder)
     vectors = read_raw(raw)
@@ -337,14 +362,17 @@ def decisions(name, inputs, environment, folder):
 
 
 def comparator_flip(environment, folder):
-    """Input at which D flips, from a coarse sweep and two finer ones across its bracket."""
+    """Input at which D flips and the width of any band of disordered decisions around it,
+    from a coarse sweep and two finer ones across its bracket."""
     inputs = COARSE
     for sweep in range(3):
         found = decisions(f"comparator{sweep + 1}", inputs, environment, folder)
         below, above = extraction(parameters.flip_bracket, inputs, found)
         if sweep < 2:
             inputs = np.linspace(below, above, REFINED)
-    return extraction(parameters.flip_point, inputs, found)
+    flip, band = extraction(parameters.flip_band, inputs, found)
+    print(f"comparator: flip = {1e3 * flip:+.4f} mV, band = {1e3 * band:.4f} mV", file=sys.stderr)
+    return flip, band
 
 
 def device_noise(environment, folder, coefficient):
@@ -405,7 +433,7 @@ def characterise(environment, folder):
     second = integrator("integrator2", "second integrator", SECOND_CIRCUIT, "100n", "5k", "v(vref)",
                         ("vip", "vin"), SECOND_STEPS, SECOND_RAILS, environment, folder)
     gain1, gain2 = gains(environment, folder)
-    flip = comparator_flip(environment, folder)
+    flip, band = comparator_flip(environment, folder)
     coefficient = first_capacitors["sampling"] / first_capacitors["integrating"]
     frame = device_noise(environment, folder, coefficient)
 
@@ -433,6 +461,7 @@ def characterise(environment, folder):
         "limit2": second["limit"],
         # D = 1 once the input passes the flip, and the model decides on x2 + comparator_offset > 0
         "comparator_offset": -flip,
+        "comparator_band": band,
         "noise_cycle": math.sqrt(8 * noise.BOLTZMANN * temperature / first_capacitors["sampling"]),
         "noise_frame": frame,
     }

@@ -73,6 +73,7 @@ let fud = vector(3)*0
 let fuc = vector(3)*0
 let gain = vector(3)*0
 let cmout = vector(3)*0
+let drift = vector(3)*0
 
 let k = 0
 while k lt 3
@@ -81,8 +82,16 @@ while k lt 3
   alter vph2 dc = lev2[k]*$vhigh
   alter vph2b dc = (1-lev2[k])*$vhigh
   alter vrst dc = levr[k]*$vhigh
-  op
-  let cmout[k] = 0.5*(v(outp)+v(outn))
+  * In reset the point is often found only by source stepping or ngspice's transient fallback, so
+  * 5 us from it, about five time constants of the common-mode loop, show whether it holds.
+  tran 20n 5u
+  let cmout[k] = 0.5*(v(outp)[0]+v(outn)[0])
+  let moved = abs(v(outp)-v(outp)[0])
+  let moved = moved + abs(v(outn)-v(outn)[0])
+  let moved = moved + abs(v(xdut.xp)-v(xdut.xp)[0])
+  let moved = moved + abs(v(xdut.xn)-v(xdut.xn)[0])
+  let moved = moved + abs(v(cms)-v(cms)[0])
+  let drift[k] = vecmax(moved)*1e6
   destroy all
 
   * voltage injection
@@ -155,6 +164,7 @@ let cmugf1 = fuc[0]/1e6
 let cmugf2 = fuc[1]/1e6
 let cmugfr = fuc[2]/1e6
 let ocm2 = cmout[1]
+let driftworst = vecmax(drift)
 echo "pm_deg = $&pmworst"
 echo "cm_pm_deg = $&cmworst"
 echo "dc_gain_db = $&gainworst"
@@ -171,5 +181,6 @@ echo "cm_ugf_ph1_mhz = $&cmugf1"
 echo "cm_ugf_ph2_mhz = $&cmugf2"
 echo "cm_ugf_reset_mhz = $&cmugfr"
 echo "output_cm_v = $&ocm2"
+echo "op_drift_uv = $&driftworst"
 .endc
 .end

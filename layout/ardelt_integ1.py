@@ -126,7 +126,7 @@ def tap(name, kind, net, length=1.0):
 
 def rppd(name, a, b):
     """rppd turned so that it lies along a row, heads at the left end, one above the other."""
-    cell, bbox, shapes = pcell("rppd", w="0.5u", l="110u", b=5)
+    cell, bbox, shapes = pcell("rppd", w="0.5u", l="104u", b=5)
     turn = db.DTrans(db.DTrans.R270)
     dev = Device(name, cell, bbox.transformed(turn), rotation=3)
     heads = sorted((h.transformed(turn) for h in (db.DBox(*b) for b in shapes["m1"])),

@@ -164,3 +164,51 @@ def test_flip_bracket_and_midpoint():
 def test_garbled_sweep_fails(inputs, decisions):
     with pytest.raises(ValueError):
         parameters.flip_point(inputs, decisions)
+
+
+# BANDS
+
+STEPPED = np.arange(5e-3, 10.01e-3, 0.5e-3)
+
+
+def test_clean_sweep_has_no_band():
+    decisions = (STEPPED > 6.2e-3).astype(int)
+    assert parameters.flip_bracket(STEPPED, decisions) == pytest.approx((6.0e-3, 6.5e-3))
+    assert parameters.flip_band(STEPPED, decisions) == pytest.approx((6.25e-3, 0), abs=1e-9)
+
+
+@pytest.mark.parametrize("inputs, decisions, bracket, flip, width", [
+    (STEPPED, [0, 0, 1, 1, 0, 1, 1, 1, 1, 1, 1], (5.5e-3, 7.5e-3), 6.5e-3, 1.0e-3),
+    (STEPPED, [0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1], (6.0e-3, 7.5e-3), 6.75e-3, 0.5e-3),
+    (np.arange(8) * 1e-3, [0, 1, 0, 1, 1, 1, 0, 1], (0, 7e-3), 3.5e-3, 5e-3),
+    (np.array([0, 1, 2, 2.5, 3, 6]) * 1e-3, [0, 0, 1, 0, 1, 1], (1e-3, 3e-3), 2.25e-3, 0.5e-3),
+])
+def test_band_of_disordered_decisions(inputs, decisions, bracket, flip, width):
+    inputs = np.asarray(inputs)
+    decisions = np.asarray(decisions)
+    shuffled = np.random.default_rng(2).permutation(len(inputs))
+    for order in (np.arange(len(inputs)), shuffled):
+        assert parameters.flip_bracket(inputs[order], decisions[order]) == pytest.approx(bracket, abs=1e-9)
+        middle, band = parameters.flip_band(inputs[order], decisions[order])
+        assert middle == pytest.approx(flip, abs=0.05e-3)
+        assert band == pytest.approx(width, abs=0.05e-3)
+        assert parameters.flip_point(inputs[order], decisions[order]) == pytest.approx(flip, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("inputs, decisions", [
+    (STEPPED, np.zeros(11, dtype=int)),
+    (STEPPED, np.ones(11, dtype=int)),
+    (STEPPED, [1, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1]),
+    (STEPPED, [0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 0]),
+    (STEPPED, [0, 0, 1, 1, 0, 1, 1, 1, 1, 1]),
+    (STEPPED[:10], [0, 0, 1, 1, 0, 1, 1, 1, 1, 1, 1]),
+    (STEPPED, [0, 0, 1, 1, 0, 1, 1, 1, 1, 1, 0.5]),
+    (STEPPED, [0, 0, 1, 1, 0, 1, 1, 1, 1, 1, -1]),
+    (np.where(np.arange(11) == 4, np.nan, STEPPED), [0, 0, 1, 1, 0, 1, 1, 1, 1, 1, 1]),
+    ([STEPPED, STEPPED], [[0, 0, 1, 1, 0, 1, 1, 1, 1, 1, 1]] * 2),
+])
+def test_garbled_band_fails(inputs, decisions):
+    with pytest.raises(ValueError):
+        parameters.flip_band(inputs, decisions)
+    with pytest.raises(ValueError):
+        parameters.flip_bracket(inputs, decisions)

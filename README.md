@@ -117,6 +117,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make layout_picture` | renders doc/integ1_layout.png from the drawn cell |
 | `make crossings` | runs each block's shortest bench at the four crossing corners and writes doc/crossings.md (14 to 16 minutes of one core in the runs on f27d353 and 7082179) |
 | `make timestep` | the time-step study of the whole-converter deck, 20 clocks past the start of calibration at tt (53 minutes of one core, beside other runs) |
+| `make points` | the accepted time points a clock of the whole-converter deck with the adc bench's solver, by block, by event and by window after the CLK edge, over 20 clocks past the start of calibration at tt (394 s of one core, beside other runs) |
 | `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 
 `.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of a27bb40 the spec check, with the six whole-converter runs all at once on eight cores and each followed by its model replay, took 5509 s (92 minutes), the faults 494 s, and the whole of `.ci/run` 101 minutes. The runs miss the plan's 25 minutes and the whole CI misses the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-step study under Whole-converter bench.

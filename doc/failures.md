@@ -29,6 +29,7 @@ Each entry is a failure met while building the converter, with its cause and the
 
 - **Systematic offset was about 60 uV at tt.** The set gate had two inputs and the reset gate three, so the StrongARM outputs saw unequal loads. Both gates now take RST.
 - **Small-input sweeps flipped sign between 20 and 200 uV.** ngspice took 2 ns steps across a regeneration of about 50 ps. Offset sweeps now use 20 ps steps, and the benches use 1 mV inputs.
+- **The model's comparator sweep stopped on decisions out of order.** At ss, 1.32 V, -40 °C the characterisation decided 0, 0, 0, 1, 1, 0, 1 from 0 to 3 mV, since its deck let ngspice take 0.1 to 0.35 ns steps through the regeneration. With 20 ps steps the same sweep rose cleanly. The deck now places a breakpoint every 50 ps for 5 ns after each STROBE edge, and the extraction takes the middle of any band of disordered decisions and returns its width.
 
 ## Whole-converter bench
 
@@ -66,6 +67,7 @@ Each entry is a failure met while building the converter, with its cause and the
   - With every pair ordered P then N, the N track of one pair lay next to the P track of the next (FBP to RPN 4.3 fF against FBN to RPP 0.3 fF). Every other pair is now turned over.
   The symmetric cell is 247 x 259 um against 212 x 222 um, and the worst OTA1 margin moved from 64.1° (ff, -40 °C) to 61.9° (tt, -40 °C, reset) in the CI run of f27d353.
 - **The calibrated gain fell by 1 % on the extracted cell.** The +0.4 V code read 3217 to 3219 in the CI run of f27d353, against 3248 to 3255 on the schematic and 3251 for the ideal loop, and the transfer error rose from 0.52 mV to 4.21 mV against 10 mV. The code at +0.4 V follows the ratio of the input step to the DAC step. The model's characterisation decks see the same loss in one cycle: on the extracted cell the DAC step is 0.7 % above Cr1/Ci1 and the input step 0.2 % below Cs1/Ci1 (model bench at tt in the CI run of 11225b7), while the extracted netlist's Cs1, Cr1 and Ci1 have the schematic's areas. So the loss is not in the capacitor areas. The likely cause is the coupling of the switched plates into the summing nodes; we have not traced it, and the layout is unchanged for it.
+- **OTA1 had 61.9° at tt, -40 °C in reset on the symmetric extracted cell**, against 60° and the 63° we aimed for. At -40 °C the reset crossover sat close to the pole of the nulling resistor and the first-stage node, and a longer resistor made it worse (46.9° at l = 140 um in `signoff sim signoff/integ1.toml ota1 --corner tt`). A shorter one loses the zero's lead at 85 °C, where the second stage's gm is lowest (67.0° at 85 °C with l = 90 um). The nulling resistors are now l = 104 um (319 kohm at tt), which gave 65.0° worst (ff, 85 °C) and 64.5° at the slow-cold crossing in hand runs of the integ1 configuration, with the PH2 crossover 3.5 % lower at tt, 27 °C and settling to 0.1 % within 1.34 us at ss.
 - **A fault's layout build failed beside another.** The kit's PCell library preprocesses its code into a file of fixed name in the temporary folder and deletes it after loading, so two `make layout` runs at once, as signoff's fault copies run them, removed each other's file (FileNotFoundError for via_stack_code_pre.py, in a CI run of the model's first commit, which was not kept in the history). `make layout` now gives KLayout a temporary folder of its own.
 
 ## Block benches
@@ -73,6 +75,7 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The clock bench gave no figures under signoff.** Its supply-current window ended after the last time point, which signoff refuses. The transient now runs to 33 us.
 - **The unresolved-comparison bench gave no figures under signoff.** Its crossing measures find nothing when D does not move, which is the expected case, and signoff voids a run on a failed measure. The bench lists them in may_fail.
 
+- **The ota1 bench's reset-state point needed source stepping or ngspice's transient fallback.** Some nodes of the first integrator are held only by open switches (LRP and LRN in PH1, LSP and LSN in PH2, the middle nodes of the local NAND gates), so leakage alone sets them, and Newton does not solve them reliably, least at ss, -40 °C. A .nodeset at VREF on the outputs, summing and feedback nodes and CMS, the same with the OTA's inner nodes, and the options rshunt, gmin, itl1, noopiter, gminsteps and srcsteps did not make it converge in every state. The bench now runs 5 us of transient from each state's point and prints op_drift_uv, the largest total movement of OUTP, OUTN, XP, XN and CMS, before it takes the loop gain.
 - **The first calibration-short bench read 0.47 mV on the schematic, where the settled bench reads 0.02 mV.** It started from the operating point and measured the first clocks, while the switched-capacitor common-mode loop still moved the OTA's input common mode by 0.15 V from one clock to the next. The bench now lets 20 clocks settle and measures x1 after PH2 has opened.
 
 ## Noise bench

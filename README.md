@@ -95,9 +95,9 @@ The rule-margin script follows the rules as the datasheet states them. The kit's
 | analog/ | one hand-written subcircuit a block: ardelt_sc1, ardelt_sc2, ardelt_ota1, ardelt_ota2, ardelt_comp, ardelt_clkgen, ardelt_bias, the first integrator ardelt_integ1 and the top ardelt |
 | layout/ | the script that draws ardelt_integ1 from the kit's PCells, the rule-margin script and the script that renders the layout picture |
 | rtl/ | sequencer, decimator, the d_cosim wrapper and the real-number model of the modulator in SystemVerilog |
-| benches/ | ngspice decks; the whole-converter, model, characterisation, noise, crossings and time-step benches in Python; the logic bench and reset test in SystemVerilog; the crossings and time-step configurations, which CI does not run |
+| benches/ | ngspice decks; the whole-converter, model, characterisation, noise, crossings, time-step and time-point benches in Python; the logic bench and reset test in SystemVerilog; the crossings and time-step configurations, which CI does not run |
 | flow/ | the OpenROAD flow script of the logic, its design configuration and constraints |
-| ardelt/ | measurements, the ideal loop, the noise weighting, the model's parameter extraction and runner, and the spectrum |
+| ardelt/ | measurements, the ideal loop, the noise weighting, the model's parameter extraction and runner, the spectrum and the attribution of time points to events |
 | tests/ | pytest tests, with their own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (ardelt of kind models, integ1 of kind analog), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossings, the plots and the scripts that make the plots and the datasheet's electrical table |
@@ -117,7 +117,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make layout_picture` | renders doc/integ1_layout.png from the drawn cell |
 | `make crossings` | runs each block's shortest bench at the four crossing corners and writes doc/crossings.md (14 to 16 minutes of one core in the runs on f27d353 and 7082179) |
 | `make timestep` | the time-step study of the whole-converter deck, 20 clocks past the start of calibration at tt (53 minutes of one core, beside other runs) |
-| `make points` | the accepted time points a clock of the whole-converter deck with the adc bench's solver, by block, by event and by window after the CLK edge, over 20 clocks past the start of calibration at tt (394 s of one core, beside other runs) |
+| `make points` | the accepted time points a clock of the whole-converter deck with the adc bench's solver, by block, by event and by window after the CLK edge, over 20 clocks past the start of calibration at tt (294 s of one core beside three other runs, on 7d130fa) |
 | `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 
 `.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of a27bb40 the spec check, with the six whole-converter runs all at once on eight cores and each followed by its model replay, took 5509 s (92 minutes), the faults 494 s, and the whole of `.ci/run` 101 minutes. The runs miss the plan's 25 minutes and the whole CI misses the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-step study under Whole-converter bench.

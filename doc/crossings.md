@@ -30,16 +30,16 @@ We run each block's shortest bench once at 4 corners that CI does not run. CI ju
 
 | Figure | Row | Limit | slow_cold | fast_hot_low | passives_slow_mos_fast | passives_fast_mos_slow |
 |---|---|---|---|---|---|---|
-| clkgen.nonoverlap_max_ns | clock_nonoverlap | at most 100 ns | 13.04 met | 15.77 met | 14.21 met | 17.27 met |
-| clkgen.nonoverlap_min_ns | clock_nonoverlap_min | at least 5 ns | 13 met | 15.72 met | 14.17 met | 17.22 met |
-| clkgen.phase_min_us | clock_phase_width | at least 3.7 us | 3.889 met | 3.885 met | 3.887 met | 3.883 met |
-| clkgen.early_late_min_ns | clock_early_late | at least 2 ns | 4.35 met | 5.1 met | 4.71 met | 5.64 met |
+| clkgen.nonoverlap_max_ns | clock_nonoverlap | at most 100 ns | 15.79 met | 13.01 met | 16.91 met | 14.85 met |
+| clkgen.nonoverlap_min_ns | clock_nonoverlap_min | at least 5 ns | 15.56 met | 12.85 met | 16.75 met | 14.59 met |
+| clkgen.phase_min_us | clock_phase_width | at least 3.7 us | 3.882 met | 3.886 met | 3.88 met | 3.883 met |
+| clkgen.early_late_min_ns | clock_early_late | at least 2 ns | 8.39 met | 6.97 met | 8.81 met | 8 met |
 
 ## ardelt_comp
 
 | Figure | Row | Limit | slow_cold | fast_hot_low | passives_slow_mos_fast | passives_fast_mos_slow |
 |---|---|---|---|---|---|---|
-| comp.decision_ns | comparator_decision | at most 1000 ns | 5.2 met | 5.79 met | 4.54 met | 6.6 met |
+| comp.decision_ns | comparator_decision | at most 1000 ns | 5.51 met | 6.14 met | 4.84 met | 7.03 met |
 | comp.wrong_decisions | comparator_wrong_decisions | at most 0 | 0 met | 0 met | 0 met | 0 met |
 | comp.reset_held | comparator_reset_hold | at least 1 | 1 met | 1 met | 1 met | 1 met |
 
@@ -47,11 +47,11 @@ We run each block's shortest bench once at 4 corners that CI does not run. CI ju
 
 | Figure | Row | Limit | slow_cold | fast_hot_low | passives_slow_mos_fast | passives_fast_mos_slow |
 |---|---|---|---|---|---|---|
-| ota1.pm_deg | ota1_phase_margin | at least 60 deg | 61.23 met | 66.08 met | 71.19 met | 68.42 met |
-| ota1.cm_pm_deg | cmfb1_phase_margin | at least 45 deg | 94.48 met | 88.67 met | 93.25 met | 90.7 met |
+| ota1.pm_deg | ota1_phase_margin | at least 60 deg | 64.45 met | 64.75 met | 73.55 met | 68.06 met |
+| ota1.cm_pm_deg | cmfb1_phase_margin | at least 45 deg | 93.83 met | 88.35 met | 92.72 met | 90.26 met |
 | ota1.dc_gain_db | ota1_dc_gain | reported | 90.83 reported | 73.24 reported | 86.49 reported | 86.61 reported |
-| calibration_short.short_error_mv | calibration_short | at most 0.5 mV | 0.1278 met | 0.2963 met | 0.253 met | 0.2814 met |
-| calibration_short.input_gain_error_pct | calibration_input | at most 1 % | 0.4405 met | 0.01195 met | 0.2798 met | 0.2 met |
+| calibration_short.short_error_mv | calibration_short | at most 0.5 mV | 0.1637 met | 0.1919 met | 0.3625 met | 0.335 met |
+| calibration_short.input_gain_error_pct | calibration_input | at most 1 % | 0.4667 met | 0.01902 met | 0.3176 met | 0.1927 met |
 
 ## second integrator (sc2 + ota2)
 
@@ -71,7 +71,7 @@ This note was written by
 
     python3 benches/crossings.py --out build/crossings
 
-in 14.4 minutes on one core. The runs used commit 7082179, with no uncommitted change to the circuits, benches or configurations. Each run is
+in 17.3 minutes on one core. The runs used commit 7d130fa, with no uncommitted change to the circuits, benches or configurations. Each run is
 
     signoff sim benches/crossings.toml BENCH --corner CORNER -j 1 --samples 0 --out OUT/CORNER/BENCH
 
@@ -83,6 +83,8 @@ with `--at temp=T` at the crossing's temperature T for the benches of the swept 
 - Mismatch samples.
 - The swept rows at temperatures other than the crossing's own.
 - The adc bench (function_tt, function, residual_offset, raw_offset, transfer_error, first_code_time, supply_power, supply_power_stretch, model_agreement, decimator_in_loop), which is not in the crossings' bench list.
+- The model bench (sndr_model, sndr_model_stretch), which is not in the crossings' bench list.
+- The logic bench (logic_bench, logic_reset), which is not in the crossings' bench list.
+- The flow bench (flow_setup_slack, flow_hold_slack, flow_drc), which is not in the crossings' bench list.
 - The noise bench (input_noise), which is not in the crossings' bench list.
 - The comp_unresolved bench (comparator_unresolved_exclusive, comparator_unresolved_kept), which is not in the crossings' bench list.
-- Rows whose bench is not in the configuration: sndr_model, sndr_model_stretch, logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_drc.

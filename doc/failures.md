@@ -46,6 +46,36 @@ Each entry is a failure met while building the converter, with its cause and the
   - Looser settings from 120 us on, after Gear at reltol 1e-3 and chgtol 1e-16 through the supply ramp: Gear at chgtol 1e-15 (323 s) and at reltol 2e-3 with chgtol 1e-15 (308 s, x2 within 0.021 mV), trapezoidal at chgtol 1e-16 (411 s), at reltol 2e-3 (302 s) and at 3e-3 (239 s), none with a decision changed. Trapezoidal at reltol 5e-3 (190 s) changed four decisions and x2 by 200 mV.
   - Faster settings stopped on a non-finite Newton iterate in hand runs of the same deck at ss and ff: chgtol 1e-14 with trtol 2 at 90 us, trapezoidal with trtol 2 at 34 us (ss) and 98 us (tt), trapezoidal at reltol 3e-3 at 254 us (ff). A whole ss run with trapezoidal at reltol 2e-3 from 120 us stopped at 168 us on sample 2.
   The bench runs Gear at reltol 1e-3 and chgtol 1e-16 to 120 us and Gear at reltol 2e-3 and chgtol 1e-15 after it. That halves a whole run, to the times in the README, which stay above the plan's 25 minutes.
+- **Runs took 75 to 82 minutes with six at once, against the plan's 40.** `make points` (benches/points.py with ardelt/points.py) runs the whole-converter deck with the adc bench's solver to 20 clocks past the start of calibration, saves every node, and gives each accepted step to the node that moved most in it against its swing over the run (10 mV floor), by block, by event and by time after the CLK edge. Before any change, at 699.2 points a clock at tt and 712.0 at ss, the clock generator's delay stages owned 258.5 and 280.3 points a clock, each of the five starved stages of a delay and the early-to-late stage a burst of its own, and the phase buffers another 87 to 91. The rest was spread thinly: the bench's clock source and 1 kohm reference about 60, each OTA 27 to 52, the sc1 gates about 48, the comparator's regeneration and latch about 80. Three attempts, all in the clock generator, timed on the 20-clock deck at tt with four runs at once on one machine (points a clock, seconds of one core):
+
+  | attempt | clock generator | points a clock | run |
+  |---|---|---|---|
+  | before | five starved inverters a delay, 80 MOS | 699.2 | 393 s |
+  | 1 | one starved inverter a delay into 9 x 9 um of MIM, 48 MOS | 635.6 | 327 s |
+  | 2 | one rppd RC a delay, non-overlap and early-to-late alike, 32 MOS | 632.5 | 302 s |
+  | 3 | attempt 2 with STROBE and CKL driven beside the PH1D and PH2 buffers from the same RC node, one input inverter, 30 MOS; OTA1's nulling resistors at 104 um | 602.5 | 294 s |
+
+  The run time follows devices times points, since each PSP103 instance is evaluated at every Newton iteration of every point. Attempt 1 removed 32 of about 320 MOS and 9 % of the points, and cut the run by 17 %; attempt 2 removed 16 more MOS with the same points and cut 8 % more; attempt 3 took 5 % of the points. In all, the 20-clock run takes 25 % less time. The table below compares the deck before and after attempt 3 (and the OTA1 resistor change of the same commit) at tt and ss. A block that lost its steps passed some of them to others, so the owners show where the step was set, not what each event costs alone: the delay stages lost about 150 points a clock and the whole run about 100.
+
+  | block | tt before | tt after | ss before | ss after |
+  |---|---|---|---|---|
+  | clock delay stages | 258.5 | 112.9 | 280.3 | 112.3 |
+  | phase buffers | 86.8 | 92.8 | 90.8 | 110.9 |
+  | bench sources | 63.0 | 71.2 | 52.5 | 62.2 |
+  | first OTA | 51.2 | 60.5 | 52.0 | 59.4 |
+  | first integrator gates and plates | 47.7 | 54.8 | 54.6 | 61.3 |
+  | comparator latch | 44.1 | 39.6 | 41.9 | 37.5 |
+  | comparator regeneration | 35.5 | 42.7 | 35.0 | 38.6 |
+  | second OTA | 36.5 | 49.5 | 26.9 | 45.9 |
+  | STROBE and CKL | 27.5 | 31.4 | 27.6 | 30.1 |
+  | second integrator gates and plates | 24.0 | 26.9 | 27.7 | 31.4 |
+  | clock input buffer | 17.0 | 11.1 | 17.0 | 11.0 |
+  | bias, RST and CAL buffers, logic bridges | 7.5 | 9.1 | 5.5 | 6.2 |
+  | total | 699.2 | 602.5 | 712.0 | 606.6 |
+  | run, one core beside three other runs | 388 s | 291 s | 409 s | 294 s |
+
+  By time after the CLK edge the points fell from 91, 17, 102, 135, 240, 45 and 70 (0-5, 5-10, 10-20, 20-30, 30-50, 50-100 ns and the rest) to 56, 7, 68, 133, 188, 67 and 85 at tt. The run-time figures of the whole converter are in the README. What is left is spread over every block, in bursts of 3 to 30 points an event; halving the points again would take fewer events in the comparator's latch, the switch gating of both networks and the OTAs' kicks together, and the plan's 40 minutes stays open in signoff/pending.
+  The slow RC ramps into the phase buffers draw short-circuit current: the clock bench's supply rose from 172 nA to 367 nA at tt (299 nA at ss, 629 nA at ff), within the plan's 0.4 uA for clocks and switches at tt.
 - **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made the runs take 97 to 114 minutes in the CI run of e9fdb9e, so the limit became 178 minutes, within the bench's 180. With the two solver stages the runs took 75 to 82 minutes in the CI run of f27d353, and the limit is now 118 minutes, within the bench's 120.
 
 ## First integrator layout

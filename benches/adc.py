@@ -282,14 +282,20 @@ def report_progress(messages, corner, finished, interval=60):
               file=sys.stderr, flush=True)
 
 
-def main():
-    environment = spice.signoff_environment()
+def run_folder(environment):
+    """The run's folder, with the logic's image and the kit's .spiceinit beside the deck."""
     folder = Path(environment["SIGNOFF_DIR"])
     vvp = ROOT / "build" / "ardelt_cosim.vvp"
     if not vvp.exists():
         raise spice.SimulationError(f"{vvp} is missing, run make first")
     shutil.copy(vvp, folder / vvp.name)
     spice.write_spiceinit(folder)
+    return folder
+
+
+def main():
+    environment = spice.signoff_environment()
+    folder = run_folder(environment)
     deck = write_deck(environment, folder)
     replay_folder = folder / "replay"
     replay_folder.mkdir(exist_ok=True)

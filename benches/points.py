@@ -1,4 +1,3 @@
-import shutil
 import sys
 import time
 from pathlib import Path
@@ -60,12 +59,7 @@ def measure(folder, log, netlist):
 
 def main():
     environment = spice.signoff_environment()
-    folder = Path(environment["SIGNOFF_DIR"])
-    vvp = ROOT / "build" / "ardelt_cosim.vvp"
-    if not vvp.exists():
-        raise spice.SimulationError(f"{vvp} is missing, run make first")
-    shutil.copy(vvp, folder / vvp.name)
-    spice.write_spiceinit(folder)
+    folder = adc.run_folder(environment)
     deck = adc.write_deck(environment, folder, stop=STOP, start=START, raw=RAW, name="points")
     started = time.monotonic()
     log = spice.run_ngspice(deck, folder, timeout=3600)

@@ -159,3 +159,10 @@ def test_stopped_replay_ends_its_children(tmp_path):
         time.sleep(0.05)
     else:
         pytest.fail("the replay's child outlived stop()")
+
+
+def test_run_folder_holds_the_logic_and_the_kit_settings(tmp_path):
+    adc = adc_bench()
+    assert adc.run_folder({"SIGNOFF_DIR": str(tmp_path)}) == tmp_path
+    assert (tmp_path / "ardelt_cosim.vvp").stat().st_size > 0
+    assert (tmp_path / ".spiceinit").exists()

@@ -10,8 +10,9 @@ BEGIN = "<!-- ELECTRICAL TABLE: written by doc/datasheet_table.py from a sign-of
 END = "<!-- END OF ELECTRICAL TABLE -->"
 
 # SOURCES
-# The first integrator is simulated as extracted from its layout wherever a bench holds it.
-EXTRACTED = {"adc", "ota1", "noise", "calibration_short"}
+# The first integrator is simulated as extracted from its layout wherever a bench holds it,
+# as a load in the clock and comparator benches.
+EXTRACTED = {"adc", "ota1", "noise", "calibration_short", "clkgen", "comp", "comp_unresolved"}
 SOURCE = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic"}
 
 

@@ -85,7 +85,8 @@ def test_sources_follow_the_bench():
     assert "routed logic" in table["slack"]
     assert datasheet_table.source("model.sndr_db") == "model"
     assert datasheet_table.source("adc.model_error_mv") == "model and extracted"
-    assert datasheet_table.source("comp.decision_ns") == "schematic"
+    assert datasheet_table.source("comp.decision_ns") == "extracted integrator 1, other blocks schematic"
+    assert datasheet_table.source("ota2.pm_deg") == "schematic"
 
 
 def test_fill_replaces_only_between_markers():

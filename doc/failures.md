@@ -46,7 +46,7 @@ Each entry is a failure met while building the converter, with its cause and the
   - Looser settings from 120 us on, after Gear at reltol 1e-3 and chgtol 1e-16 through the supply ramp: Gear at chgtol 1e-15 (323 s) and at reltol 2e-3 with chgtol 1e-15 (308 s, x2 within 0.021 mV), trapezoidal at chgtol 1e-16 (411 s), at reltol 2e-3 (302 s) and at 3e-3 (239 s), none with a decision changed. Trapezoidal at reltol 5e-3 (190 s) changed four decisions and x2 by 200 mV.
   - Faster settings stopped on a non-finite Newton iterate in hand runs of the same deck at ss and ff: chgtol 1e-14 with trtol 2 at 90 us, trapezoidal with trtol 2 at 34 us (ss) and 98 us (tt), trapezoidal at reltol 3e-3 at 254 us (ff). A whole ss run with trapezoidal at reltol 2e-3 from 120 us stopped at 168 us on sample 2.
   The bench runs Gear at reltol 1e-3 and chgtol 1e-16 to 120 us and Gear at reltol 2e-3 and chgtol 1e-15 after it. That halves a whole run, to the times in the README, which stay above the plan's 25 minutes.
-- **Runs took 75 to 82 minutes with six at once, against the plan's 40.** `make points` (benches/points.py with ardelt/points.py) runs the whole-converter deck with the adc bench's solver to 20 clocks past the start of calibration, saves every node, and gives each accepted step to the node that moved most in it against its swing over the run (10 mV floor), by block, by event and by time after the CLK edge. Before any change, at 699.2 points a clock at tt and 712.0 at ss, the clock generator's delay stages owned 258.5 and 280.3 points a clock, each of the five starved stages of a delay and the early-to-late stage a burst of its own, and the phase buffers another 87 to 91. The rest was spread thinly: the bench's clock source and 1 kohm reference about 60, each OTA 27 to 52, the sc1 gates about 48, the comparator's regeneration and latch about 80. Three attempts, all in the clock generator, timed by `make points` at tt with four runs at once on one machine (points a clock, seconds of one core; before is 659622d, attempt 3 is 7d130fa, attempts 1 and 2 were scratch copies of the circuit):
+- **Runs took 75 to 82 minutes with six at once, against the plan's 40.** `make points` (benches/points.py with ardelt/points.py) runs the whole-converter deck with the adc bench's solver to 20 clocks past the start of calibration, saves every node, and gives each accepted step to the node that moved most in it against its swing over the run (10 mV floor), by block, by event and by time after the CLK edge. Before any change, at 699.2 points a clock at tt and 712.0 at ss, the clock generator's delay stages owned 258.5 and 280.3 points a clock, each of the five starved stages of a delay and the early-to-late stage a burst of its own, and the phase buffers another 87 to 91. The rest was spread thinly: the bench's clock source and 1 kohm reference about 60, each OTA 27 to 52, the sc1 gates about 48, the comparator's regeneration and latch about 80. Three attempts, all in the clock generator, timed by `make points` at tt with four runs at once on one machine, beside the crossings runs (points a clock, seconds of one core; before is 659622d, attempt 3 is 7d130fa, attempts 1 and 2 were scratch copies of the circuit):
 
   | attempt | clock generator | points a clock | run |
   |---|---|---|---|
@@ -55,7 +55,7 @@ Each entry is a failure met while building the converter, with its cause and the
   | 2 | one rppd RC a delay, non-overlap and early-to-late alike, 32 MOS | 632.5 | 302 s |
   | 3 | attempt 2 with STROBE and CKL driven beside the PH1D and PH2 buffers from the same RC node, one input inverter, 30 MOS; OTA1's nulling resistors at 104 um | 602.5 | 294 s |
 
-  The run time follows devices times points, since each PSP103 instance is evaluated at every Newton iteration of every point. Attempt 1 removed 32 of about 320 MOS and 9 % of the points, and cut the run by 17 %; attempt 2 removed 16 more MOS with the same points and cut 8 % more; attempt 3 took 5 % of the points. In all, the 20-clock run takes 25 % less time. The table below compares 659622d and 7d130fa at tt and ss, each pair run at once beside two other runs. A block that lost its steps passed some of them to others, so the owners show where the step was set, not what each event costs alone: the delay stages lost about 150 points a clock and the whole run about 100.
+  The run time follows devices times points, since each PSP103 instance is evaluated at every Newton iteration of every point. Attempt 1 removed 32 of about 320 MOS and 9 % of the points, and cut the run by 17 %; attempt 2 removed 16 more MOS with the same points and cut 8 % more; attempt 3 took 5 % of the points. In all, the 20-clock run takes 25 % less time. The table below compares 659622d and 7d130fa at tt and ss, the four runs at once beside the crossings runs. A block that lost its steps passed some of them to others, so the owners show where the step was set, not what each event costs alone: the delay stages lost about 150 points a clock and the whole run about 100.
 
   | block | tt before | tt after | ss before | ss after |
   |---|---|---|---|---|
@@ -72,7 +72,7 @@ Each entry is a failure met while building the converter, with its cause and the
   | clock input buffer | 17.0 | 11.1 | 17.0 | 11.0 |
   | bias, RST and CAL buffers, logic bridges | 7.5 | 9.1 | 5.5 | 6.2 |
   | total | 699.2 | 602.5 | 712.0 | 606.6 |
-  | run, one core beside three other runs | 388 s | 291 s | 409 s | 294 s |
+  | run, one core beside three others | 388 s | 291 s | 409 s | 294 s |
 
   By time after the CLK edge the points fell from 91, 17, 102, 135, 240, 45 and 70 (0-5, 5-10, 10-20, 20-30, 30-50, 50-100 ns and the rest) to 56, 7, 68, 133, 188, 67 and 85 at tt. The run-time figures of the whole converter are in the README. What is left is spread over every block, in bursts of 3 to 30 points an event; halving the points again would take fewer events in the comparator's latch, the switch gating of both networks and the OTAs' kicks together, and the plan's 40 minutes stays open in signoff/pending.
   The slow RC ramps into the phase buffers draw short-circuit current: the clock bench's supply rose from 172 nA to 367 nA at tt (299 nA at ss, 629 nA at ff), within the plan's 0.4 uA for clocks and switches at tt.

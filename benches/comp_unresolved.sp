@@ -7,10 +7,12 @@ ardelt comparator: a 10 uV or tied input keeps D or moves it cleanly, never D = 
 .include ../analog/ardelt_sc2.spice
 
 * SUPPLIES
-* ramped, since at ss the operating point at full supply fails gmin and source stepping
+* Every source starts at zero and ramps with the supply, so the operating point is all zero:
+* with the extracted first integrator as a load, a point at full supply or at zero supply with
+* VREF up failed gmin and source stepping at ss.
 VDD vdd 0 pwl(0 0 0.5u {vdd})
 VCOMP vddcomp 0 pwl(0 0 0.5u {vdd})
-VREF vref 0 {vref}
+VREF vref 0 pwl(0 0 0.5u {vref})
 
 * CLOCK THROUGH A KIT INVERTER
 Vclk clksrc 0 pulse(0 {vdd} 1u 2n 2n 3.9042u 7.8125u)
@@ -20,7 +22,7 @@ Xclkgen clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe ckl vdd 0 ardelt_clkg
 
 * RESET THROUGH A KIT BUFFER
 * high for cycle 0 only
-Vrst rstsrc 0 pwl(0 {vdd} 10.3125u {vdd} 10.3325u 0)
+Vrst rstsrc 0 pwl(0 0 0.5u {vdd} 10.3125u {vdd} 10.3325u 0)
 Rrst rstsrc rstdrv 1k
 Xrstbuf rst rstdrv vdd 0 sg13g2_buf_1
 
@@ -30,14 +32,14 @@ Xrstbuf rst rstdrv vdd 0 sg13g2_buf_1
 .param c0=-0.4 c1=-0.4 c2=10u c3=0.4 c4=-10u c5=-0.4 c6=0 c7=0.4 c8=0 c9=-0.4
 .param t0=2.5u per=7.8125u tr=20n
 .func change(k) {t0+k*per}
-Vdiff diff 0 pwl(0 {c0}
+Vdiff diff 0 pwl(0 0 0.5u {c0}
 + {change(1)} {c0} {change(1)+tr} {c1} {change(2)} {c1} {change(2)+tr} {c2}
 + {change(3)} {c2} {change(3)+tr} {c3} {change(4)} {c3} {change(4)+tr} {c4}
 + {change(5)} {c4} {change(5)+tr} {c5} {change(6)} {c5} {change(6)+tr} {c6}
 + {change(7)} {c6} {change(7)+tr} {c7} {change(8)} {c7} {change(8)+tr} {c8}
 + {change(9)} {c8} {change(9)+tr} {c9})
-Binp insrcp 0 v = {vref} + 0.5*v(diff)
-Binn insrcn 0 v = {vref} - 0.5*v(diff)
+Binp insrcp 0 v = v(vref) + 0.5*v(diff)
+Binn insrcn 0 v = v(vref) - 0.5*v(diff)
 Rinp insrcp inp 10k
 Rinn insrcn inn 10k
 
@@ -46,10 +48,10 @@ Xdut inp inn strobe rst d db vddcomp 0 ardelt_comp
 
 * REAL LOADS
 Xload1 vip vin vref o1p o1n o1p o1n ib1 cm1 cm1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 rst vdd 0 ardelt_integ1
-Iib1 ib1 0 200n
+Iib1 ib1 0 pwl(0 0 0.5u 200n)
 Xload2 vref vref vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db rst vdd 0 ardelt_sc2
-Vinp vip 0 0.6
-Vinn vin 0 0.6
+Vinp vip 0 pwl(0 0 0.5u 0.6)
+Vinn vin 0 pwl(0 0 0.5u 0.6)
 
 .option method=gear reltol=1e-4
 .tran 1n 80u 0 5n

@@ -19,44 +19,50 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 ## Results
 
-Every figure below comes from the CI run of commit a27bb40 (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
+Every figure below comes from the CI run of commit 483a679 (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. The clock and comparator benches load the clock generator with the extracted first integrator, as the whole converter does. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
 
 | figure | result | limit | where |
 |---|---|---|---|
 | calibrated conversions within 50 mV | 3 of 3 in all six runs | 3 | tt, ss and ff, samples 1 and 2 |
-| residual offset | 0.37 mV | 1 mV | tt, sample 2 |
-| raw offset | 0.37 to 3.32 mV | reported | ss sample 1 to ff sample 2 |
-| transfer error at -0.4, 0, +0.4 V | 4.21 mV | 10 mV | tt and ff, sample 2 |
+| residual offset | 0.25 mV | 1 mV | tt and ff, sample 1 |
+| raw offset | -2.71 to 4.43 mV | reported | ss sample 1 to ff sample 2 |
+| transfer error at -0.4, 0, +0.4 V | 4.82 mV | 10 mV | ff, sample 1 |
 | first calibrated code | 2.21 ms | 2.5 ms | ss, sample 2 |
-| VDD power over a conversion | 3.75 uW at tt (6.04 uW at ff, 2.39 uW at ss) | 12 uW at tt | tt, sample 1 |
+| VDD power over a conversion | 3.76 uW at tt (6.05 uW at ff, 2.39 uW at ss) | 12 uW at tt | tt, sample 2 |
 | decisions decoded by the bench against CODE | 0 mismatches | 0 | all six runs |
-| model against transistors on the three calibrated codes | 1.48 mV | 1.5 mV | ff sample 1 |
+| model against transistors on the three calibrated codes | 0.74 mV | 1.5 mV | ss, sample 1 |
 | SNDR, 0.4 V sine at bin 129 of 4096 conversions, model | 68.12 dB | 62 dB (70 dB stretch, unmet) | ff |
 | failed checks of the logic bench around the model | 0 | 0 | Icarus |
 | unknown output bits after reset | 0 | 0 | Icarus |
 | setup and hold slack of the routed logic, 5 % derate | 780.9 ns, 0.108 ns | 0 ns | slow and fast standard-cell corners |
 | violations left in the routed logic | 0 | 0 | router, antenna check, the kit's KLayout DRC and the slew, capacitance and fanout checks |
-| OTA1 phase margin, worst of PH1, PH2 and reset, extracted | 61.9° | 60° | tt, -40 °C, reset |
-| OTA1 common-mode loop phase margin, extracted | 88.7° | 45° | ff, 85 °C |
+| OTA1 phase margin, worst of PH1, PH2 and reset, extracted | 65.0° | 60° | ff, 85 °C, reset |
+| OTA1 common-mode loop phase margin, extracted | 88.4° | 45° | ff, 85 °C |
 | OTA1 DC gain, extracted | 73.9 to 89.6 dB | reported | ff (85 °C) to ss (-40 °C) |
 | OTA2 phase margin | 57.7° | 45° | ff, 85 °C |
 | OTA2 common-mode loop phase margin | 86.2° | 45° | ff, 85 °C |
 | OTA2 DC gain | 73.8 to 90.0 dB | reported | ff (85 °C) to ss (-40 °C) |
 | bias start from the 100 us ramp | 60.5 us | 200 us | ss, -40 °C |
-| input-referred noise per conversion, extracted integrator | 76.6 uV | 120 uV | ff (64.7 uV from the integrator's devices, 40.9 uV sampled kT/C) |
-| clock non-overlap | 12.0 to 22.6 ns | 5 to 100 ns | ff to ss |
-| clock phase width | 3.88 us | 3.7 us | ss |
-| early-to-late spacing | 3.79 ns | 2 ns | ff |
-| comparator decision at 1 mV | 7.58 ns | 1000 ns | ss |
+| input-referred noise per conversion, extracted integrator | 76.4 uV | 120 uV | ff (64.6 uV from the integrator's devices, 40.9 uV sampled kT/C) |
+| clock non-overlap | 11.7 to 24.0 ns | 5 to 100 ns | ff to ss |
+| clock phase width | 3.87 us | 3.7 us | ss |
+| early-to-late spacing | 6.1 ns | 2 ns | ff |
+| comparator decision at 1 mV | 8.3 ns | 1000 ns | ss |
 | comparator at 10 uV, D and DB both high | 0 | 0 | ss, -40 °C |
-| shorted cycle less a zero-input cycle, input-referred, extracted | 0.173 mV | 0.5 mV | ss |
-| one cycle at 0.4 V against a1 times the input, extracted | 0.32 % | 1 % | ss |
+| shorted cycle less a zero-input cycle, input-referred, extracted | 0.142 mV | 0.5 mV | ff |
+| one cycle at 0.4 V against a1 times the input, extracted | 0.32 % | 1 % | tt |
 
-The calibrated codes at 0, +0.4 and -0.4 V were -1, 3218, -3222 and -3, 3217, -3223 at tt, 0, 3219, -3220 and 0, 3218, -3220 at ss, and -1, 3218, -3222 and -1, 3217, -3221 at ff (samples 1 and 2). The +0.4 V code sits 1 % below the 3251 of the ideal loop, where the schematic gave 3248 to 3255. The model's characterisation sees the same loss in one cycle of the extracted integrator, where the DAC step is 0.7 % above Cr1/Ci1 and the input step 0.2 % below Cs1/Ci1 with the capacitor areas of the schematic, so the loss is not in the areas; its cause has not been traced. The model replayed the same inputs as 0, 3211, -3210 (ff sample 1); 0, 3211, -3214 (ff sample 2); 0, 3219, -3218 (ss sample 1); 0, 3219, -3220 (ss sample 2); 0, 3217, -3217 (tt sample 1); 0, 3218, -3219 (tt sample 2). The worst agreement, 1.48 mV at ff sample 1, leaves little margin against 1.5 mV: the characterised ratio of the input and DAC steps at ff sits about 0.16 % under the transistors' codes, and the design failures note records the decks we tried.
+The calibrated codes at 0, +0.4 and -0.4 V were -2, 3218, -3221 and 0, 3218, -3221 at tt, 0, 3220, -3217 and 1, 3218, -3219 at ss, and -2, 3212, -3218 and 0, 3213, -3216 at ff (samples 1 and 2). The +0.4 V code sits 1 % below the 3251 of the ideal loop, where the schematic gave 3248 to 3255. The model's characterisation sees the same loss in one cycle of the extracted integrator, where the DAC step is 0.7 % above Cr1/Ci1 and the input step 0.2 % below Cs1/Ci1 with the capacitor areas of the schematic, so the loss is not in the areas; its cause has not been traced. The model replayed the same inputs as 0, 3214, -3214 (ff sample 1); 0, 3213, -3212 (ff sample 2); 0, 3222, -3223 (ss sample 1); 0, 3221, -3220 (ss sample 2); 0, 3220, -3220 (tt sample 1); 0, 3219, -3219 (tt sample 2).
+
+Against the CI run of a27bb40, before the clock generator's delays became single RC stages and OTA1's nulling resistors went from 110 um to 104 um:
+- the +0.4 V code at ff fell from 3218 and 3217 to 3212 and 3213 (samples 1 and 2), and the transfer error at ff rose from 4.21 mV to 4.82 mV, a margin of 5.18 mV left against 10 mV. The one-cycle input gain of the calibration-short bench, which uses pulse phases and so sees the OTA1 change but not the clock generator, moved by 0.01 % at ff (0.183 % to 0.193 %), so the loss follows the new phases; we have not traced it further. At tt the transfer error fell from 4.21 mV to 4.08 mV;
+- the model agreement improved from 1.48 mV to 0.74 mV, and the worst OTA1 margin from 61.9° to 65.0°;
+- the shortest early-to-late spacing grew from 3.79 ns to 6.1 ns and the non-overlap at ff shrank from 12.0 ns to 11.7 ns;
+- the calibration-short figures moved within their limits; at the crossing of slow passives and fast transistors the shorted-cycle error rose from 0.25 mV to 0.36 mV against 0.5 mV (crossings note).
 
 The crossings (slow-cold at 1.32 V, fast-hot at 1.08 V, and slow passives with fast transistors and the reverse) met every row they ran; the crossings note has each figure and its run.
 
-Supply currents at tt in the same CI run: OTA1 1.46 uA (extracted), OTA2 0.73 uA, bias 0.47 uA, comparator 9 nA, and the clock generator with the switch loads 0.14 uA, from the block benches.
+Supply currents at tt in the same CI run: OTA1 1.46 uA (extracted), OTA2 0.73 uA, bias 0.47 uA, comparator 10 nA, and the clock generator with the second network's gates 0.37 uA, from the block benches. The same bench gave 0.17 uA at tt with the earlier delay stages (a hand run on 0900049); the slow RC ramps draw short-circuit current in the phase buffers that read them.
 
 ## First integrator layout
 
@@ -108,7 +114,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic and runs one whole conversion sequence at tt on both mismatch samples, printing the simulated time to standard error every minute; 76 minutes at tt in the CI run of f27d353, beside five other runs |
+| `make sim` | builds the logic and runs one whole conversion sequence at tt on both mismatch samples, printing the simulated time to standard error every minute; 55 minutes at tt in the CI run of 483a679, beside five other runs |
 | `make model` | characterises the blocks at tt and runs 4096 conversions of the model at bin 129 |
 | `make logic` | runs the logic bench and the reset test in Icarus |
 | `make flow` | takes the logic through the kit's OpenROAD flow and times it at the slow and fast corners |
@@ -120,4 +126,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make points` | the accepted time points a clock of the whole-converter deck with the adc bench's solver, by block, by event and by window after the CLK edge, over 20 clocks past the start of calibration at tt (294 s of one core beside three other runs, on 7d130fa) |
 | `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of a27bb40 the spec check, with the six whole-converter runs all at once on eight cores and each followed by its model replay, took 5509 s (92 minutes), the faults 494 s, and the whole of `.ci/run` 101 minutes. The runs miss the plan's 25 minutes and the whole CI misses the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-step study under Whole-converter bench.
+`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of 483a679 the whole-converter runs, six at once on eight cores with each model replay beside its transistor run, took 52 to 58 minutes (ff 52 and 53, tt 55 and 55, ss 58 and 58), the spec check 3493 s (58 minutes), the faults 386 s, and the whole of `.ci/run` 66 minutes. In the CI run of a27bb40, with the earlier clock generator and each replay after its run, the runs took 75 to 82 minutes, the spec check 92 minutes and the whole CI 101 minutes. The runs still miss the plan's 40 minutes and the whole CI the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-point study and its three attempts under Whole-converter bench.

@@ -106,6 +106,8 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The unresolved-comparison bench gave no figures under signoff.** Its crossing measures find nothing when D does not move, which is the expected case, and signoff voids a run on a failed measure. The bench lists them in may_fail.
 
 - **The ota1 bench's reset-state point needed source stepping or ngspice's transient fallback.** Some nodes of the first integrator are held only by open switches (LRP and LRN in PH1, LSP and LSN in PH2, the middle nodes of the local NAND gates), so leakage alone sets them, and Newton does not solve them reliably, least at ss, -40 °C. A .nodeset at VREF on the outputs, summing and feedback nodes and CMS, the same with the OTA's inner nodes, and the options rshunt, gmin, itl1, noopiter, gminsteps and srcsteps did not make it converge in every state. The bench now runs 5 us of transient from each state's point and prints op_drift_uv, the largest total movement of OUTP, OUTN, XP, XN and CMS, before it takes the loop gain.
+- **The comparator benches' operating point needed ngspice's transient fallback once they held the extracted first integrator** (signoff's note on comp and comp_unresolved in the CI run of 483a679). The supply ramped from zero, but VREF, the input sources and OTA1's bias current stood at their full values at the first point, which left the integrator's open-switch nodes and its unpowered OTA with no solution that gmin or source stepping found. Every source of those decks now starts at zero and ramps with the supply, so the point is all zero; the hand runs at tt, ss and ff (comp) and ss (comp_unresolved) needed no stepping and gave the same figures.
+- **The calibration-short bench's point needs the transient fallback at tt and ss** (signoff's note in the CI run of 483a679). It holds the same extracted integrator at full supply with the phases static, as the ota1 bench did. The bench lets 20 clocks settle the switched-capacitor common-mode loop before it measures, so its figures do not rest on that point; we left it as it is.
 - **The first calibration-short bench read 0.47 mV on the schematic, where the settled bench reads 0.02 mV.** It started from the operating point and measured the first clocks, while the switched-capacitor common-mode loop still moved the OTA's input common mode by 0.15 V from one clock to the next. The bench now lets 20 clocks settle and measures x1 after PH2 has opened.
 
 ## Noise bench

@@ -72,14 +72,14 @@ ardelt_integ1 (OTA1, the sc1 switches and their gates, and Cs1, Cr1 and Ci1 in o
 
 | figure | result | source |
 |---|---|---|
-| size | 247.4 x 259.4 um (64177 um2) | `make layout`, signoff in the CI run of f27d353 |
-| kit KLayout DRC, one thread | 0 errors | CI run of f27d353 |
-| LVS (Magic and Netgen through signoff) | match | CI run of f27d353 |
-| extracted wiring capacitance, all nets | 1425 fF | CI run of f27d353 |
-| LU.b, farthest N+ outside a well from a substrate tie | 10.83 um, margin 9.17 um against 20 um | `make layout` on f27d353 |
-| Metal1 space beside a line wider than 0.3 um | 0.934 um, margin 0.714 um against 0.22 um | `make layout` on f27d353 |
-| Metal5 space where width and run pass 10 um | 1.72 um, margin 1.12 um against 0.6 um | `make layout` on f27d353 |
-| Metal2 to Metal4 and TopMetal2 wide lines | none drawn | `make layout` on f27d353 |
+| size | 241.4 x 259.4 um (62621 um2) | `make layout`, signoff in the CI run of 483a679 |
+| kit KLayout DRC, one thread | 0 errors | CI run of 483a679 |
+| LVS (Magic and Netgen through signoff) | match | CI run of 483a679 |
+| extracted wiring capacitance, all nets | 1420 fF | CI run of 483a679 |
+| LU.b, farthest N+ outside a well from a substrate tie | 10.83 um, margin 9.17 um against 20 um | `make layout` in the CI run of 483a679 |
+| Metal1 space beside a line wider than 0.3 um | 0.934 um, margin 0.714 um against 0.22 um | `make layout` in the CI run of 483a679 |
+| Metal5 space where width and run pass 10 um | 1.72 um, margin 1.12 um against 0.6 um | `make layout` in the CI run of 483a679 |
+| Metal2 to Metal4 and TopMetal2 wide lines | none drawn | `make layout` in the CI run of 483a679 |
 
 The rule-margin script follows the rules as the datasheet states them. The kit's own M1.e also asks for a parallel run above 1 um, its M1.f applies 0.6 um on Metal1 too, and its TM2.bR is a recommended rule.
 

@@ -18,8 +18,8 @@ XMn1d N1 PH2DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XCn1 N1 VSS cap_cmim w=2u l=2u
 
 * non-overlap delay
-* One RC of about 16 ns in place of a chain of stages: a ramp through a resistor costs the
-* simulator few time points, where every switching stage costs its own.
+* One RC of about 16 ns with no transistor of its own, since the simulator evaluates every
+* transistor at every time point and each switching stage adds a burst of points.
 * 80 um of rppd, about 41 kohm, into 16 x 16 um of MIM, about 390 fF
 XRs1 N1 S1 VSS rppd w=0.5u l=80u
 XCs1 S1 VSS cap_cmim w=16u l=16u
@@ -45,10 +45,7 @@ XMn2c N2 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMn2d N2 PH1DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XCn2 N2 VSS cap_cmim w=2u l=2u
 
-* non-overlap delay
-* One RC of about 16 ns in place of a chain of stages: a ramp through a resistor costs the
-* simulator few time points, where every switching stage costs its own.
-* 80 um of rppd, about 41 kohm, into 16 x 16 um of MIM, about 390 fF
+* non-overlap delay, as in phase 1
 XRs2 N2 S2 VSS rppd w=0.5u l=80u
 XCs2 S2 VSS cap_cmim w=16u l=16u
 XMb2n PH2 S2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u

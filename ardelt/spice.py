@@ -130,7 +130,16 @@ def run_ngspice(deck, folder, timeout):
     return text
 
 
-# ASCII RAW FILES
+# RAW FILES
+
+def _unique_names(listed):
+    """Vector names with every repeat kept, the later copies as NAME#2, NAME#3 and so on."""
+    names = []
+    for name in listed:
+        copies = sum(1 for known in names if known.split("#")[0] == name)
+        names.append(name if copies == 0 else f"{name}#{copies + 1}")
+    return names
+
 
 def parse_ascii_raw(text):
     """Real vectors of the first plot of an ngspice ASCII raw file, as {name: array}.
@@ -146,11 +155,7 @@ def parse_ascii_raw(text):
     except (StopIteration, ValueError, IndexError):
         raise SimulationError("not an ngspice ASCII raw file")
 
-    names = []
-    for line in lines[start:start + count]:
-        name = line.split()[1]
-        copies = sum(1 for known in names if known.split("#")[0] == name)
-        names.append(name if copies == 0 else f"{name}#{copies + 1}")
+    names = _unique_names(line.split()[1] for line in lines[start:start + count])
     numbers = " ".join(lines[values_at:]).split()
     if len(numbers) != points * (count + 1):
         raise SimulationError(f"raw file holds {len(numbers)} fields, {points * (count + 1)} expected")
@@ -160,8 +165,6 @@ def parse_ascii_raw(text):
         raise SimulationError("garbled value in the raw file")
     return {name: table[:, index] for index, name in enumerate(names)}
 
-
-# BINARY RAW FILES
 
 def read_binary_raw(path):
     """Real vectors of an ngspice binary raw file of one plot, as {name: array}.
@@ -185,11 +188,7 @@ def read_binary_raw(path):
         raise SimulationError(f"{path} holds complex vectors")
     if len(listed) != count:
         raise SimulationError(f"{path} names {len(listed)} vectors, {count} expected")
-    names = []
-    seen = {}
-    for name in listed:
-        seen[name] = seen.get(name, 0) + 1
-        names.append(name if seen[name] == 1 else f"{name}#{seen[name]}")
+    names = _unique_names(listed)
     body = data[marker + len(b"Binary:\n"):]
     if len(body) != 8 * points * count:
         raise SimulationError(f"{path} holds {len(body)} bytes of values, {8 * points * count} expected")

@@ -76,6 +76,8 @@ Each entry is a failure met while building the converter, with its cause and the
 
   By time after the CLK edge the points fell from 91, 17, 102, 135, 240, 45 and 70 (0-5, 5-10, 10-20, 20-30, 30-50, 50-100 ns and the rest) to 56, 7, 68, 133, 188, 67 and 85 at tt. In the CI run of 483a679 the whole-converter runs took 52 to 58 minutes with six at once, against 75 to 82 before. What is left is spread over every block, in bursts of 3 to 30 points an event; halving the points again would take fewer events in the comparator's latch, the switch gating of both networks and the OTAs' kicks together, and the plan's 40 minutes stays open in signoff/pending.
   The slow RC ramps into the phase buffers draw short-circuit current: the clock bench's supply rose from 172 nA to 367 nA at tt (299 nA at ss, 629 nA at ff), within the plan's 0.4 uA for clocks and switches at tt.
+- **The first time-point run at ss held only 18 clocks.** Calibration starts at 195 us at ss against 172 us at tt, and a stop at 345 us left fewer than 20 clocks after it. The points bench now stops at 360 us.
+- **The first time-point run stopped reading its raw file.** ngspice's binary raw file lists the logic's output bridge current twice; the reader now keeps repeats as NAME#2, as the ASCII reader does.
 - **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made the runs take 97 to 114 minutes in the CI run of e9fdb9e, so the limit became 178 minutes, within the bench's 180. With the two solver stages the runs took 75 to 82 minutes in the CI run of f27d353, and the limit is now 118 minutes, within the bench's 120.
 
 ## First integrator layout
@@ -98,6 +100,8 @@ Each entry is a failure met while building the converter, with its cause and the
   The symmetric cell is 247 x 259 um against 212 x 222 um, and the worst OTA1 margin moved from 64.1° (ff, -40 °C) to 61.9° (tt, -40 °C, reset) in the CI run of f27d353.
 - **The calibrated gain fell by 1 % on the extracted cell.** The +0.4 V code read 3217 to 3219 in the CI run of f27d353, against 3248 to 3255 on the schematic and 3251 for the ideal loop, and the transfer error rose from 0.52 mV to 4.21 mV against 10 mV. The code at +0.4 V follows the ratio of the input step to the DAC step. The model's characterisation decks see the same loss in one cycle: on the extracted cell the DAC step is 0.7 % above Cr1/Ci1 and the input step 0.2 % below Cs1/Ci1 (model bench at tt in the CI run of 11225b7), while the extracted netlist's Cs1, Cr1 and Ci1 have the schematic's areas. So the loss is not in the capacitor areas. The likely cause is the coupling of the switched plates into the summing nodes; we have not traced it, and the layout is unchanged for it.
 - **OTA1 had 61.9° at tt, -40 °C in reset on the symmetric extracted cell**, against 60° and the 63° we aimed for. At -40 °C the reset crossover sat close to the pole of the nulling resistor and the first-stage node, and a longer resistor made it worse (46.9° at l = 140 um in `signoff sim signoff/integ1.toml ota1 --corner tt`). A shorter one loses the zero's lead at 85 °C, where the second stage's gm is lowest (67.0° at 85 °C with l = 90 um). The nulling resistors are now l = 104 um (319 kohm at tt), which gave 65.0° worst (ff, 85 °C) and 64.5° at the slow-cold crossing in hand runs of the integ1 configuration, with the PH2 crossover 3.5 % lower at tt, 27 °C and settling to 0.1 % within 1.34 us at ss.
+- **OTA1's unity-gain frequency in PH2 is under the plan's 1 MHz at 85 °C**: 0.92, 0.86 and 0.91 MHz at tt, ss and ff in the CI run of 483a679, 1 to 2 % lower than with the 110 um nulling resistors (0.94, 0.88 and 0.92 MHz in hand runs of the integ1 configuration), which were already under 1 MHz there. The budget stands for settling a 0.3 V step to 0.1 % in 3.5 us; hand runs of the extracted cell's PH2 step (scratch decks from the ota1 bench's runs on 7d130fa, not a bench of the project) settled in 1.07 to 1.34 us at ss and 0.73 to 1.20 us at tt. The bandwidth is open in signoff/pending.
+- **The transfer error at ff rose from 4.21 mV to 4.82 mV** (CI runs of a27bb40 and 483a679), with the +0.4 V code from 3218 and 3217 to 3212 and 3213. The calibration-short bench, whose pulse phases carry the OTA1 change but not the clock generator's, moved its one-cycle input gain at ff by 0.01 % (0.183 % to 0.193 %), so the loss follows the RC clock generator's slower phase edges. We have not traced it further; the row keeps 5.18 mV of margin against 10 mV.
 - **A fault's layout build failed beside another.** The kit's PCell library preprocesses its code into a file of fixed name in the temporary folder and deletes it after loading, so two `make layout` runs at once, as signoff's fault copies run them, removed each other's file (FileNotFoundError for via_stack_code_pre.py, in a CI run of the model's first commit, which was not kept in the history). `make layout` now gives KLayout a temporary folder of its own.
 
 ## Block benches
@@ -106,7 +110,7 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The unresolved-comparison bench gave no figures under signoff.** Its crossing measures find nothing when D does not move, which is the expected case, and signoff voids a run on a failed measure. The bench lists them in may_fail.
 
 - **The ota1 bench's reset-state point needed source stepping or ngspice's transient fallback.** Some nodes of the first integrator are held only by open switches (LRP and LRN in PH1, LSP and LSN in PH2, the middle nodes of the local NAND gates), so leakage alone sets them, and Newton does not solve them reliably, least at ss, -40 °C. A .nodeset at VREF on the outputs, summing and feedback nodes and CMS, the same with the OTA's inner nodes, and the options rshunt, gmin, itl1, noopiter, gminsteps and srcsteps did not make it converge in every state. The bench now runs 5 us of transient from each state's point and prints op_drift_uv, the largest total movement of OUTP, OUTN, XP, XN and CMS, before it takes the loop gain.
-- **The comparator benches' operating point needed ngspice's transient fallback once they held the extracted first integrator** (signoff's note on comp and comp_unresolved in the CI run of 483a679). The supply ramped from zero, but VREF, the input sources and OTA1's bias current stood at their full values at the first point, which left the integrator's open-switch nodes and its unpowered OTA with no solution that gmin or source stepping found. Every source of those decks now starts at zero and ramps with the supply, so the point is all zero; the hand runs at tt, ss and ff (comp) and ss (comp_unresolved) needed no stepping and gave the same figures.
+- **The comparator benches' operating point needed ngspice's transient fallback once they held the extracted first integrator** (signoff's note on comp and comp_unresolved in the CI run of 483a679). The supply ramped from zero, but VREF, the input sources and OTA1's bias current stood at their full values at the first point, which left the integrator's open-switch nodes and its unpowered OTA with no solution that gmin or source stepping found. Every source of those decks now starts at zero and ramps with the supply, so the point is all zero; hand runs of the decks of 766824a at tt, ss and ff (comp) and ss (comp_unresolved) needed no stepping and gave the figures of the CI run of 483a679 within 0.01 ns.
 - **The calibration-short bench's point needs the transient fallback at tt and ss** (signoff's note in the CI run of 483a679). It holds the same extracted integrator at full supply with the phases static, as the ota1 bench did. The bench lets 20 clocks settle the switched-capacitor common-mode loop before it measures, so its figures do not rest on that point; we left it as it is.
 - **The first calibration-short bench read 0.47 mV on the schematic, where the settled bench reads 0.02 mV.** It started from the operating point and measured the first clocks, while the switched-capacitor common-mode loop still moved the OTA's input common mode by 0.15 V from one clock to the next. The bench now lets 20 clocks settle and measures x1 after PH2 has opened.
 

@@ -19,7 +19,7 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 ## Results
 
-Every figure below comes from the CI run of commit 483a679 (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. The clock and comparator benches load the clock generator with the extracted first integrator, as the whole converter does. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
+Every figure below comes from the CI run of commit fbc6ed3, and each but the comparator's decision at ss (8.30 ns) was the same in the CI run of 483a679 (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. The clock and comparator benches load the clock generator with the extracted first integrator, as the whole converter does. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
 
 | figure | result | limit | where |
 |---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from the CI run of commit 483a679 (`.ci/run` in a clean
 | clock non-overlap | 11.7 to 24.0 ns | 5 to 100 ns | ff to ss |
 | clock phase width | 3.87 us | 3.7 us | ss |
 | early-to-late spacing | 6.1 ns | 2 ns | ff |
-| comparator decision at 1 mV | 8.3 ns | 1000 ns | ss |
+| comparator decision at 1 mV | 8.29 ns | 1000 ns | ss |
 | comparator at 10 uV, D and DB both high | 0 | 0 | ss, -40 °C |
 | shorted cycle less a zero-input cycle, input-referred, extracted | 0.142 mV | 0.5 mV | ff |
 | one cycle at 0.4 V against a1 times the input, extracted | 0.32 % | 1 % | tt |
@@ -72,14 +72,14 @@ ardelt_integ1 (OTA1, the sc1 switches and their gates, and Cs1, Cr1 and Ci1 in o
 
 | figure | result | source |
 |---|---|---|
-| size | 241.4 x 259.4 um (62621 um2) | `make layout`, signoff in the CI run of 483a679 |
-| kit KLayout DRC, one thread | 0 errors | CI run of 483a679 |
-| LVS (Magic and Netgen through signoff) | match | CI run of 483a679 |
-| extracted wiring capacitance, all nets | 1420 fF | CI run of 483a679 |
-| LU.b, farthest N+ outside a well from a substrate tie | 10.83 um, margin 9.17 um against 20 um | `make layout` in the CI run of 483a679 |
-| Metal1 space beside a line wider than 0.3 um | 0.934 um, margin 0.714 um against 0.22 um | `make layout` in the CI run of 483a679 |
-| Metal5 space where width and run pass 10 um | 1.72 um, margin 1.12 um against 0.6 um | `make layout` in the CI run of 483a679 |
-| Metal2 to Metal4 and TopMetal2 wide lines | none drawn | `make layout` in the CI run of 483a679 |
+| size | 241.4 x 259.4 um (62621 um2) | `make layout`, signoff in the CI run of fbc6ed3 |
+| kit KLayout DRC, one thread | 0 errors | CI run of fbc6ed3 |
+| LVS (Magic and Netgen through signoff) | match | CI run of fbc6ed3 |
+| extracted wiring capacitance, all nets | 1420 fF | CI run of fbc6ed3 |
+| LU.b, farthest N+ outside a well from a substrate tie | 10.83 um, margin 9.17 um against 20 um | `make layout` in the CI run of fbc6ed3 |
+| Metal1 space beside a line wider than 0.3 um | 0.934 um, margin 0.714 um against 0.22 um | `make layout` in the CI run of fbc6ed3 |
+| Metal5 space where width and run pass 10 um | 1.72 um, margin 1.12 um against 0.6 um | `make layout` in the CI run of fbc6ed3 |
+| Metal2 to Metal4 and TopMetal2 wide lines | none drawn | `make layout` in the CI run of fbc6ed3 |
 
 The rule-margin script follows the rules as the datasheet states them. The kit's own M1.e also asks for a parallel run above 1 um, its M1.f applies 0.6 um on Metal1 too, and its TM2.bR is a recommended rule.
 
@@ -114,7 +114,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic and runs one whole conversion sequence at tt on both mismatch samples, printing the simulated time to standard error every minute; 55 minutes at tt in the CI run of 483a679, beside five other runs |
+| `make sim` | builds the logic and runs one whole conversion sequence at tt on both mismatch samples, printing the simulated time to standard error every minute; 59 to 60 minutes at tt in the CI run of fbc6ed3, beside five other runs |
 | `make model` | characterises the blocks at tt and runs 4096 conversions of the model at bin 129 |
 | `make logic` | runs the logic bench and the reset test in Icarus |
 | `make flow` | takes the logic through the kit's OpenROAD flow and times it at the slow and fast corners |
@@ -126,4 +126,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make points` | the accepted time points a clock of the whole-converter deck with the adc bench's solver, by block, by event and by window after the CLK edge, over 20 clocks past the start of calibration at tt (294 s of one core beside three other runs, on 7d130fa) |
 | `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of 483a679 the whole-converter runs, six at once on eight cores with each model replay beside its transistor run, took 52 to 58 minutes (ff 52 and 53, tt 55 and 55, ss 58 and 58), the spec check 3493 s (58 minutes), the faults 386 s, and the whole of `.ci/run` 66 minutes. In the CI run of a27bb40, with the earlier clock generator and each replay after its run, the runs took 75 to 82 minutes, the spec check 92 minutes and the whole CI 101 minutes. The runs still miss the plan's 40 minutes and the whole CI the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-point study and its three attempts under Whole-converter bench.
+`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of fbc6ed3 the whole-converter runs, six at once on eight cores with each model replay beside its transistor run, took 57 to 64 minutes (ff 58 and 58, tt 59 and 60, ss 64 and 64), the spec check 3846 s (64 minutes), the faults 357 s, and the whole of `.ci/run` 71 minutes. The same circuit took 52 to 58 minutes a run and 66 minutes in all in the CI run of 483a679. In the CI run of a27bb40, with the earlier clock generator and each replay after its run, the runs took 75 to 82 minutes, the spec check 92 minutes and the whole CI 101 minutes. The runs still miss the plan's 40 minutes and the whole CI the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-point study and its three attempts under Whole-converter bench.

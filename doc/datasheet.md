@@ -62,7 +62,7 @@ and the code is q = c2 + 2 c1 − 4192, where counter 1 counts the ones and coun
 
 A falling BIAS_OK (brown-out) resets the logic, and the next power-up calibrates again. Inputs beyond ±0.45 V overload the second integrator within a conversion; the next conversion's reset recovers it.
 
-The first calibrated code came 2.18 to 2.21 ms after the start of the ramp in the CI run of 483a679 (transistors, all six runs).
+The first calibrated code came 2.18 to 2.21 ms after the start of the ramp in the CI run of fbc6ed3 (transistors, all six runs).
 
 ![power-up](power_up.png)
 
@@ -76,7 +76,7 @@ The three sources are:
 Stability and start-up rows run at −40, 27 and 85 °C at each corner. The whole-converter rows run on two fixed-seed mismatch samples at each corner.
 
 <!-- ELECTRICAL TABLE: written by doc/datasheet_table.py from a sign-off run; do not edit by hand -->
-Figures from the CI run of 483a679 (.ci/run on a clean clone with an empty HOME). Each cell is the worst over the runs at that corner, with its mismatch sample or temperature in brackets.
+Figures from the CI run of fbc6ed3 (.ci/run on a clean clone with an empty HOME). Each cell is the worst over the runs at that corner, with its mismatch sample or temperature in brackets.
 
 | row | what | limit | unit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Figures from the CI run of 483a679 (.ci/run on a clean clone with an empty HOME)
 
 ## Curves
 
-doc/plots.py draws these from the run folders of the CI run of 483a679: the transfer error and the spectrum on the model with each corner's parameters (the spectrum at ff, the worst corner), the power-up on transistors (tt, sample 1), and the OTA1 loop gain on the extracted integrator. The loop-gain phase is the one the ota1 bench computes, and the margins in the legend wrap it into (-180°, 180°] as the bench does. The layout picture is rendered from the drawn cell by `make layout_picture`.
+doc/plots.py draws these from the run folders of the CI run of fbc6ed3: the transfer error and the spectrum on the model with each corner's parameters (the spectrum at ff, the worst corner), the power-up on transistors (tt, sample 1), and the OTA1 loop gain on the extracted integrator. The loop-gain phase is the one the ota1 bench computes, and the margins in the legend wrap it into (-180°, 180°] as the bench does. The layout picture is rendered from the drawn cell by `make layout_picture`.
 
 ![transfer error](transfer_error.png)
 

@@ -74,7 +74,7 @@ Each entry is a failure met while building the converter, with its cause and the
   | total | 699.2 | 602.5 | 712.0 | 606.6 |
   | run, one core beside three others | 388 s | 291 s | 409 s | 294 s |
 
-  By time after the CLK edge the points fell from 91, 17, 102, 135, 240, 45 and 70 (0-5, 5-10, 10-20, 20-30, 30-50, 50-100 ns and the rest) to 56, 7, 68, 133, 188, 67 and 85 at tt. In the CI run of 483a679 the whole-converter runs took 52 to 58 minutes with six at once, against 75 to 82 before. What is left is spread over every block, in bursts of 3 to 30 points an event; halving the points again would take fewer events in the comparator's latch, the switch gating of both networks and the OTAs' kicks together, and the plan's 40 minutes stays open in signoff/pending.
+  By time after the CLK edge the points fell from 91, 17, 102, 135, 240, 45 and 70 (0-5, 5-10, 10-20, 20-30, 30-50, 50-100 ns and the rest) to 56, 7, 68, 133, 188, 67 and 85 at tt. In the CI runs of 483a679 and fbc6ed3 the whole-converter runs took 52 to 58 and 57 to 64 minutes with six at once, against 75 to 82 before. What is left is spread over every block, in bursts of 3 to 30 points an event; halving the points again would take fewer events in the comparator's latch, the switch gating of both networks and the OTAs' kicks together, and the plan's 40 minutes stays open in signoff/pending.
   The slow RC ramps into the phase buffers draw short-circuit current: the clock bench's supply rose from 172 nA to 367 nA at tt (299 nA at ss, 629 nA at ff), within the plan's 0.4 uA for clocks and switches at tt.
 - **The first time-point run at ss held only 18 clocks.** Calibration starts at 195 us at ss against 172 us at tt, and a stop at 345 us left fewer than 20 clocks after it. The points bench now stops at 360 us.
 - **The first time-point run stopped reading its raw file.** ngspice's binary raw file lists the logic's output bridge current twice; the reader now keeps repeats as NAME#2, as the ASCII reader does.

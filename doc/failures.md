@@ -76,7 +76,7 @@ Each entry is a failure met while building the converter, with its cause and the
 
   By time after the CLK edge the points fell from 91, 17, 102, 135, 240, 45 and 70 (0-5, 5-10, 10-20, 20-30, 30-50, 50-100 ns and the rest) to 56, 7, 68, 133, 188, 67 and 85 at tt. In the CI runs of 483a679 and fbc6ed3 the whole-converter runs took 52 to 58 and 57 to 64 minutes with six at once, against 75 to 82 before. What is left is spread over every block, in bursts of 3 to 30 points an event; halving the points again would take fewer events in the comparator's latch, the switch gating of both networks and the OTAs' kicks together, and the plan's 40 minutes stays open in signoff/pending.
   The slow RC ramps into the phase buffers draw short-circuit current: the clock bench's supply rose from 172 nA to 367 nA at tt (299 nA at ss, 629 nA at ff), within the plan's 0.4 uA for clocks and switches at tt.
-- **The gain frame did not fit CI.** The gain calibration of the architecture plan (section 8) adds a frame to the whole-converter run and 29 MOS to the first switch network. Before it went in we timed the netlist of 297a1f1 with the bench's stop at 5.45 ms, at ss, three copies of both mismatch samples at once beside other work on one to three cores: the six runs took 73.0 to 74.1 minutes, within the 85 minutes the gain frame needs. We then built it on the branch gain-calibration, and its CI run (03ae7d3) did not keep to those figures:
+- **The gain frame did not fit CI.** The gain calibration of the architecture plan (section 8) adds a frame to the whole-converter run and 29 MOS to the first switch network (31 on the branch's tip, 9a5197a). Before it went in we timed the netlist of 297a1f1 with the bench's stop at 5.45 ms, at ss, three copies of both mismatch samples at once beside other work on one to three cores: the six runs took 73.0 to 74.1 minutes, within the 85 minutes the gain frame needs. We then built it on the branch gain-calibration, and its CI run (03ae7d3) did not keep to those figures:
 
   | figure | CI run of 03ae7d3 | limit |
   |---|---|---|
@@ -86,7 +86,7 @@ Each entry is a failure met while building the converter, with its cause and the
   | spec rows, then faults | 5300 s, then 1217 s | |
   | .ci/run to the end of the ardelt configuration | 109 min | 105 min |
 
-  Each simulated millisecond after the start-up cost about 20 % more than in the timed runs, and most of the faults' time was the gain-frame bench, which ran its three corners one after the other at 2 ns steps in its fault. The run also failed the calibration-short row (1.57 to 1.70 mV against 0.5 mV), a fault of that bench's reading point and solver settings that the branch mends (0.13 to 0.18 mV in hand runs at tt, ss and ff). `make points` on 868b045 (tt, 20 clocks from the start of the offset frame, beside one other run) gave 621.1 points a clock against 602.5 on 7d130fa, and 375 s against 294 s. The first integrator's gates and plates took 94.5 points a clock against 54.8: NSAMPLE 15.1, the odd-cycle NOR's stack nodes ODDM 12.0 (11.0 of them between edges, where those nodes float), GAIN 11.0, GCAL 7.9 and ODD 6.1. Most of them coincide with the PH1D edges that the run pays for anyway, so the run time grew more than the points. The gain frame stays on the branch until the run time allows it. In that run the gain error after correction was 0.13 % at worst against 0.3 %, and the transfer error 0.71 mV against 2 mV.
+  Each simulated millisecond after the start-up cost about 20 % more than in the timed runs, and most of the faults' time was the gain-frame bench, which ran its three corners one after the other at 2 ns steps in its fault. The run also failed the calibration-short row (1.57 to 1.70 mV against 0.5 mV), a fault of that bench's reading point and solver settings that the branch mends (0.13 to 0.18 mV in hand runs of `signoff sim` on 9657c5f at tt, ss and ff). `make points` on 868b045 (tt, 20 clocks from the start of the offset frame, beside one other run) gave 621.1 points a clock against 602.5 on 7d130fa, and 375 s against 294 s. The first integrator's gates and plates took 94.5 points a clock against 54.8: NSAMPLE 15.1, the odd-cycle NOR's stack nodes ODDM 12.0 (11.0 of them between edges, where those nodes float), GAIN 11.0, GCAL 7.9 and ODD 6.1. Most of them coincide with the PH1D edges that the run pays for anyway, so the run time grew more than the points. The gain frame stays on the branch until the run time allows it. In that run the gain error after correction was 0.13 % at worst against 0.3 %, and the transfer error 0.71 mV against 2 mV.
 - **The first time-point run at ss held only 18 clocks.** Calibration starts at 195 us at ss against 172 us at tt, and a stop at 345 us left fewer than 20 clocks after it. The points bench now stops at 360 us.
 - **The first time-point run stopped reading its raw file.** ngspice's binary raw file lists the logic's output bridge current twice; the reader now keeps repeats as NAME#2, as the ASCII reader does.
 - **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made the runs take 97 to 114 minutes in the CI run of e9fdb9e, so the limit became 178 minutes, within the bench's 180. With the two solver stages the runs took 75 to 82 minutes in the CI run of f27d353, and the limit is now 118 minutes, within the bench's 120.

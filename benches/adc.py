@@ -20,7 +20,8 @@ from characterise import characterise  # noqa: E402
 
 PERIOD = 7.8125e-6
 RAMP = 100e-6
-STOP = float(os.environ.get("ARDELT_STOP", 5.45e-3))
+# eight clocks past the last READY at ss (first code 2.215 ms plus three frames of 1.0078 ms)
+STOP = float(os.environ.get("ARDELT_STOP", 5.30e-3))
 STEP = 10e-9
 
 

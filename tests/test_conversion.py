@@ -77,9 +77,10 @@ def test_average_power():
 
 # GAIN CALIBRATION
 
-@pytest.mark.parametrize("difference, word", [(2048, 65536), (1966, 68269), (2130, 63013)])
+@pytest.mark.parametrize("difference, word", [(2048, 65536), (1966, 68269), (2130, 63013), (1921, 69869),
+                                              (2047, 65568), (2049, 65504)])
 def test_gain_word_known_answers(difference, word):
-    # 2048 * 65536 / 1966 = 68269.44 and / 2130 = 63013.02
+    # 2048 * 65536 / 1966 = 68269.44, / 2130 = 63013.02 and / 1921 = 69868.68, which a floor would miss
     assert conversion.gain_word(difference) == (word, True)
 
 
@@ -109,6 +110,13 @@ def test_corrected_code_known_answers():
     # 3330 * 64219 / 65536 = 3263.08 and -3322 * 64219 / 65536 = -3255.24
     assert conversion.gain_corrected(3355, 25, 64219) == 3263
     assert conversion.gain_corrected(-3297, 25, 64219) == -3255
+
+
+def test_corrected_code_at_the_window_edges():
+    assert conversion.gain_corrected(3251, 0, 69905) == 3468
+    assert conversion.gain_corrected(-3251, 0, 69905) == -3468
+    assert conversion.gain_corrected(3251, 0, 61681) == 3060
+    assert conversion.gain_corrected(0, 3251, 61681) == -3060
 
 
 def test_negative_product_rounds_as_the_shift_does():

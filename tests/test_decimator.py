@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ardelt import conversion, gain
+from ardelt import conversion
 
 ROOT = Path(__file__).resolve().parent.parent
 CONVERSION, OFFSET, GAIN, RESET = range(4)
@@ -100,10 +100,10 @@ def test_rtl_and_python_agree_bit_for_bit(tmp_path):
         later += [generator.randrange(-3400, 3400) for _ in range(4)]
         first = generator.randrange(-3400, 3400)
         frames += power_up(q_cal, q_cal + difference, first, later)
-        k = gain.gain_word(q_cal, q_cal + difference)
-        ok = int(gain.accepted(q_cal, q_cal + difference))
+        k = conversion.gain_word(difference)[0]
+        ok = int(conversion.gain_accepted(difference))
         expected += [None, None, (first - q_cal, 0, 65536), None]
-        expected += [(gain.gain_code(q, q_cal, k), ok, k) for q in later]
+        expected += [(conversion.gain_corrected(q, q_cal, k), ok, k) for q in later]
     rows, divisions = run_frames(tmp_path, frames)
     assert len(rows) == len(frames) - sum(1 for frame in frames if frame[0] == RESET)
     for index, want in enumerate(expected):
@@ -114,7 +114,7 @@ def test_rtl_and_python_agree_bit_for_bit(tmp_path):
         row = rows[index]
         assert row["ready"] == 1
         assert (row["code"], row["gain_ok"], row["gain"]) == want, f"frame {index}"
-    assert divisions == [18 if gain.accepted(q_cal, q_cal + difference) else 0 for q_cal, difference in CASES]
+    assert divisions == [18 if conversion.gain_accepted(difference) else 0 for q_cal, difference in CASES]
 
 
 def test_window_edges_in_the_rtl(tmp_path):
@@ -128,7 +128,7 @@ def test_window_edges_in_the_rtl(tmp_path):
 
 
 def test_divider_over_the_whole_window(tmp_path):
-    differences = range(gain.GAIN_TARGET - gain.GAIN_WINDOW - 1, gain.GAIN_TARGET + gain.GAIN_WINDOW + 2)
+    differences = range(conversion.GAIN_TARGET - conversion.GAIN_WINDOW - 1, conversion.GAIN_TARGET + conversion.GAIN_WINDOW + 2)
     frames = []
     for difference in differences:
         frames += power_up(-61, -61 + difference, 0, [conversion.MIDSCALE, -conversion.MIDSCALE])
@@ -136,9 +136,9 @@ def test_divider_over_the_whole_window(tmp_path):
     words = [rows[6 * index + 4]["gain"] for index in range(len(differences))]
     highest = [rows[6 * index + 4]["code"] for index in range(len(differences))]
     lowest = [rows[6 * index + 5]["code"] for index in range(len(differences))]
-    assert words == [gain.gain_word(-61, -61 + difference) for difference in differences]
-    assert highest == [gain.gain_code(conversion.MIDSCALE, -61, word) for word in words]
-    assert lowest == [gain.gain_code(-conversion.MIDSCALE, -61, word) for word in words]
+    assert words == [conversion.gain_word(difference)[0] for difference in differences]
+    assert highest == [conversion.gain_corrected(conversion.MIDSCALE, -61, word) for word in words]
+    assert lowest == [conversion.gain_corrected(-conversion.MIDSCALE, -61, word) for word in words]
     assert words[0] == words[-1] == 65536
     # 65536 stands for 1919, 2048 and 2177
     assert len(set(words)) == len(differences) - 2

@@ -57,7 +57,7 @@ In the gain frame the VINP and VINN switches stay open. In cycles 0, 2, …, 126
 | K (gain) | 17 | 65536 | one quotient bit a clock for 17 clocks after an accepted gain frame, by restoring division |
 | GAIN_OK | 1 | 0 | with READY of each conversion, high once K is accepted |
 
-The division is done 18 clocks after the gain frame ends, well before the next READY, and the multiplication is combinational, so READY keeps its place at the end of each frame. ardelt/gain.py holds the same arithmetic in Python, and a test checks it against the RTL bit for bit over the whole window.
+The division is done 18 clocks after the gain frame ends, well before the next READY, and the multiplication is combinational, so READY keeps its place at the end of each frame. ardelt/conversion.py holds the same arithmetic in Python, and a test checks it against the RTL bit for bit over the whole window.
 
 ## Operating conditions
 

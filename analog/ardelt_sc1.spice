@@ -6,17 +6,10 @@ XMcali CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMcalp CALB CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * gain frame and its even cycles
-* GCAL and GSEL change only at cycle starts, so none of these gates switches on a phase edge.
 XMgci GCALB GCAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMgcp GCALB GCAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMgsi GSELB GSEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMgsp GSELB GSEL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-
-* odd cycles of the gain frame, GCAL and not GSEL
-XModp1 ODDM GCALB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XModp2 ODD GSEL ODDM VDD sg13_lv_pmos w=0.3u l=0.13u
-XModn1 ODD GCALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XModn2 ODD GSEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * VINP sampling, PH1D and not CAL
 XMsnp1 SIGB PH1D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -59,12 +52,23 @@ XMrip RS RSB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMrin RS RSB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * INPUT DISCONNECT
-* Open through the gain frame. They switch only at frame edges, so they are wide for low
-* series resistance at mid-rail and do not add to the injection at the plates.
+* Open through the gain frame. They switch only at frame edges, away from the plates, so they
+* are wide for low series resistance at mid-rail.
 XMi1n VINP GCALB VMP VSS sg13_lv_nmos w=1u l=0.13u
 XMi1p VINP GCAL VMP VDD sg13_lv_pmos w=2u l=0.13u
 XMi2n VINN GCALB VMN VSS sg13_lv_nmos w=1u l=0.13u
 XMi2p VINN GCAL VMN VDD sg13_lv_pmos w=2u l=0.13u
+
+* GAIN REFERENCE
+* Behind the sampling switches, so PH1D of the sampling switches times it as it times the input.
+* Even cycles: VREF on the VINP side, VSS on the VINN side.
+XMref1n VREF GSEL VMP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMref1p VREF GSELB VMP VDD sg13_lv_pmos w=1u l=0.13u
+* VSS passes an NMOS alone
+XMref2n VSS GSEL VMN VSS sg13_lv_nmos w=0.5u l=0.13u
+* Odd cycles: both sides shorted, so PH1D shorts the left plates at about 0.25 V.
+XModd1n VMP GCAL VMO VSS sg13_lv_nmos w=0.5u l=0.13u
+XModd2n VMO GSELB VMN VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * INPUT SAMPLING, LEFT PLATES
 * 50 kohm source sets the time constant, so these stay small for low charge injection
@@ -74,18 +78,6 @@ XMk1n VMN SHT LSP VSS sg13_lv_nmos w=0.5u l=0.13u
 XMk1p VMN SHTB LSP VDD sg13_lv_pmos w=1u l=0.13u
 XMs2n VMN PH1D LSN VSS sg13_lv_nmos w=0.5u l=0.13u
 XMs2p VMN PH1DB LSN VDD sg13_lv_pmos w=1u l=0.13u
-
-* GAIN REFERENCE, LEFT PLATES
-* Even cycles: VREF on the VINP side, VSS on the VINN side, in series with a PH1D switch.
-* Odd cycles: the two middle nodes shorted, so PH1D shorts the left plates at 0.25 V.
-XMa1n VREF GSEL VGP VSS sg13_lv_nmos w=0.5u l=0.13u
-XMa1p VREF GSELB VGP VDD sg13_lv_pmos w=1u l=0.13u
-XMb1n VGP PH1D LSP VSS sg13_lv_nmos w=0.5u l=0.13u
-XMb1p VGP PH1DB LSP VDD sg13_lv_pmos w=1u l=0.13u
-* VSS and 0.25 V pass an NMOS alone
-XMa2n VSS GSEL VGN VSS sg13_lv_nmos w=0.5u l=0.13u
-XMb2n VGN PH1D LSN VSS sg13_lv_nmos w=0.5u l=0.13u
-XMo1n VGP ODD VGN VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * left plates shorted in PH2D
 XMt1n LSP PH2D LSN VSS sg13_lv_nmos w=0.5u l=0.13u

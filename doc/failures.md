@@ -114,6 +114,18 @@ Each entry is a failure met while building the converter, with its cause and the
 - **OTA1's unity-gain frequency in PH2 is under the plan's 1 MHz at 85 °C**: 0.92, 0.86 and 0.91 MHz at tt, ss and ff in the CI run of 483a679, 1 to 2 % lower than with the 110 um nulling resistors (0.94, 0.88 and 0.92 MHz in hand runs of the integ1 configuration), which were already under 1 MHz there. The budget stands for settling a 0.3 V step to 0.1 % in 3.5 us; hand runs of the extracted cell's PH2 step (scratch decks from the ota1 bench's runs on 7d130fa, not a bench of the project) settled in 1.07 to 1.34 us at ss and 0.73 to 1.20 us at tt. The bandwidth is open in signoff/pending.
 - **The transfer error at ff rose from 4.21 mV to 4.82 mV** (CI runs of a27bb40 and 483a679), with the +0.4 V code from 3218 and 3217 to 3212 and 3213. The calibration-short bench, whose pulse phases carry the OTA1 change but not the clock generator's, moved its one-cycle input gain at ff by 0.01 % (0.183 % to 0.193 %), so the loss follows the RC clock generator's slower phase edges. We have not traced it further; the row keeps 5.18 mV of margin against 10 mV.
 - **A fault's layout build failed beside another.** The kit's PCell library preprocesses its code into a file of fixed name in the temporary folder and deletes it after loading, so two `make layout` runs at once, as signoff's fault copies run them, removed each other's file (FileNotFoundError for via_stack_code_pre.py, in a CI run of the model's first commit, which was not kept in the history). `make layout` now gives KLayout a temporary folder of its own.
+- **The first draw of the gain frame grew the cell to 241.4 x 271.9 um and moved couplings of the signal path.** With the input and reference switches beside the sampling switches and the GCAL and GSEL inverters in the gates rows, the gates and switch channels grew by 12.5 um. Every row above them rose, so the spine trunks grew, the array channels that reach the spine changed for FBP/FBN, RPP/RPN and LSP/LSN, and XN to VSS fell by 1.1 fF, RPN to XN rose by 1.0 fF and RPP to VSS by 2.0 fF. The gain frame's switches and both inverters now sit at the far end of the switch rows, and their nets take empty tracks of the input pairs, which end before it. The cell is 241.4 x 259.4 um again, the array channels that reach the spine are as before, and against the cell without the gain frame no coupling among XP/XN, RPP/RPN and FBP/FBN moved by more than 0.04 fF, and LSP to LSN by 0.28 fF (`signoff run signoff/integ1.toml --only drc,lvs,pex`).
+- **In the first draw the PH1 and reset trunks ran beside input nets.** PH1 coupled 4.5 fF onto VMN and the reset 6.0 fF onto VINN, against 0.10 fF onto VMP and 0.03 fF onto VINP. The input nets come through 50 kohm, so an edge at the end of PH1 moves one plate's source while the plates are sampled. Input trunks now keep 3 um from every trunk that switches on a phase edge, and the gain frame keeps 5 um from the DAC switches: at 2 um the reset still coupled 0.38 fF onto VINP, VMP and LSP against 0.09 fF onto VINN, VMN, VMO and LSN. PH1 now couples 0.26 fF onto VINP, VMP and LSP against 0.10 fF onto VINN, VMN, VMO and LSN, and the reset 0.10 fF against 0.09 fF.
+- **The calibration_short bench does not resolve its row, and the gain frame takes the row over its limit at ff.** At the bench's 20 ns maximum step the figure moves by up to 0.2 mV when the extracted netlist changes in ways that do nothing electrically: on this cell at tt it read 0.60 mV, 0.40 mV with 5 fF added between VDD and VSS, and 0.57 mV with 3 fF between VREF and VDD. reltol = 1e-5 did not settle it (0.47, 0.27 and 0.40 mV). With a 2 ns maximum step it settles (0.37 and 0.38 mV for the first two, 0.51 and 0.52 mV for two runs at ff) and takes 6.5 to 10 minutes of one core a corner instead of 2.3. Scratch copies of the bench's deck with that step, not a bench of the project, gave:
+
+  | cell | tt | ss | ff |
+  |---|---|---|---|
+  | before the gain frame (a5e78f8), 2 ns step | 0.41 mV | 0.33 mV | 0.41 mV |
+  | with the gain frame, 2 ns step | 0.37 mV | 0.29 mV | 0.51 mV |
+  | before the gain frame (a5e78f8), bench as it is | 0.064 mV | 0.026 mV | 0.142 mV |
+  | with the gain frame, bench as it is | 0.60 mV | 0.0002 mV | 0.42 mV |
+
+  The rise at ff comes with the gain frame's devices, not its wiring: with every coupling of VINP, VINN, VMP, VMN, VMO and the four gate nets taken out of the extracted netlist, ff still gave 0.51 mV, and with those couplings averaged between P and N 0.49 mV. Averaging instead every P/N coupling onto XP/XN, RPP/RPN and FBP/FBN gave 0.08 mV, so the row still rests on the summing-node asymmetries listed above, which the gain frame's devices now excite more. The bench still steps at 20 ns, where this cell reads over the limit at tt; the layout of the summing nodes is unchanged.
 
 ## Block benches
 

@@ -282,15 +282,15 @@ def right_rows():
     rows.append(placed)
 
     # SWITCHES
-    # summing-node switches at the spine end, so that XP, XN, RPP and RPN stay short
     # The gain frame's switches and inverters sit at the far end of the switch rows, where their
     # nets take the empty tracks of the input pairs: the channels keep their height, and the tracks
-    # and trunks that set the P/N balance keep their places. The gap keeps the input drops 3 um
-    # from the reset trunk.
+    # and trunks that set the P/N balance keep their places. The 5 um gap clears the reset trunk,
+    # which otherwise couples onto VINP and VMP alone.
     def frame(row, devices):
         end = max(x + d.extent()[2] for d, x, _ in row)
-        return row + [(d, x + end + 2.0, y) for d, x, y in in_row(devices)]
+        return row + [(d, x + end + 5.0, y) for d, x, y in in_row(devices)]
 
+    # summing-node switches at the spine end, so that XP, XN, RPP and RPN stay short
     rows.append(frame(in_row([
         tap("Tw0", "ntap1", "VDD", 4),
         pmos("Mz1p", 1, 0.13, ["FBP", "XP"], "RSB"),
@@ -434,8 +434,8 @@ def row_extent(row):
 # signal path get two empty tracks on either side. The other nets run between the gain side and
 # the input side, since a coupling from an output back to an input is a loop of its own that the
 # loop-gain bench does not break.
-TWIN = {"XP": "XN", "RPP": "RPN", "FBP": "FBN", "LSP": "LSN", "LRP": "LRN", "VMP": "VMN", "VINP": "VINN",
-        "ZEROP": "ZERON", "FIRSTP": "FIRSTN", "OUTP": "OUTN", "CASP": "CASN",
+TWIN = {"XP": "XN", "RPP": "RPN", "FBP": "FBN", "LSP": "LSN", "LRP": "LRN", "VINP": "VINN",
+        "VMP": "VMN", "ZEROP": "ZERON", "FIRSTP": "FIRSTN", "OUTP": "OUTN", "CASP": "CASN",
         "FLYOUTP": "FLYOUTN", "FLYSENSEP": "FLYSENSEN"}
 TWIN.update({n: p for p, n in list(TWIN.items())})
 GAINS = ["ZEROP", "FIRSTP", "OUTP"]
@@ -561,7 +561,9 @@ APART = {("signal", "signal"), ("feed", "edge"), ("edge", "feed")}
 
 
 def kind(net):
-    return "signal" if net in SIGNAL else "feed" if net in FEEDS else "edge" if net in EDGES else None
+    if net in SIGNAL:
+        return "signal"
+    return "feed" if net in FEEDS else "edge" if net in EDGES else None
 
 
 taken = []          # (x, y1, y2, kind)
@@ -588,10 +590,11 @@ for side in ("R",):
         ys = [t[net] for sd, t, _ in channels if sd == side and net in t]
         y1, y2 = min(ys) - 0.5, max(ys) + 0.5
         middle = round(xs[len(xs) // 2] / 0.005) * 0.005
+        apart = [3.0 if (kind(net), tk) in APART else PITCH for _, _, _, tk in taken]
         for step in range(800):
             x = middle + (step // 2 + 0.5) * PITCH * (1 if step % 2 else -1)
-            if all(abs(x - tx) >= (3.0 if (kind(net), tk) in APART else PITCH) or y2 < ty1 or y1 > ty2
-                   for tx, ty1, ty2, tk in taken):
+            if all(abs(x - tx) >= gap or y2 < ty1 or y1 > ty2
+                   for (tx, ty1, ty2, _), gap in zip(taken, apart)):
                 break
         trunk_x[side, net] = x
         taken.append((x, y1, y2, kind(net)))

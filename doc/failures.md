@@ -90,7 +90,7 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The first rebuild of the gain frame's switches cost 10 % of a run.** It put VREF and VSS on the left plates of Cs1 through switches of their own in series with PH1D switches, gated the odd-cycle short with a NOR, and opened the inputs with transmission gates in series: 19 MOS in the first switch network and the two kit buffers at the top level, 27 MOS on some 273. We ran the whole-converter deck to 0.6 ms on the schematic first integrator, with and without the gain frame's devices, the two at the same time at ss and at tt, on one core each: 631 s against 565 s at ss and 595 s against 543 s at tt. The runs with the gain frame had no model replay beside them, so the figure is if anything low. The time follows the device count, as the architecture plan (section 8) expects. The reference now sits on the middle nodes behind the existing sampling switches, whose PH1D already times it, and two NMOS in series short the two middle nodes in the odd cycles, so the network gains 13 MOS and the top level 8: 640 s against 604 s at ss and 610 s against 570 s at tt in the same kind of paired runs, 6 to 7 % more. The run now also stops eight clocks after its last READY at ss (5.30 ms) instead of at 5.45 ms.
 - **A whole run on the schematic first integrator stopped with a time step too small at 2.117 ms** (tt, nominal, a hand run with the gain frame's devices in, before the layout had them). ngspice gave no cause. A run of the same netlist with the extracted first integrator passed that point and was stopped by hand at 2.29 ms to free the cores for CI. CI runs only the extracted cell; we have not traced the schematic stop.
 - **The lean gain frame could not be shown to fit CI.** On the branch gain (36779b7: the 13-MOS network, its drawn integrator, the logic and the five-frame bench) we started `.ci/run` on a clean clone with an empty HOME. Its six whole-converter runs advanced 0.125 ms of simulated time every 4 minutes (ss, sample 1, from 0.176 ms at 11 minutes to 0.676 ms at 28 minutes), 0.031 ms a minute, which would take some 170 minutes for 5.30 ms against the bench's 118-minute limit, so we stopped it after 28 minutes. The machine itself ran slower than in earlier CI runs: the same netlist as the CI run of fbc6ed3 (extracted wiring 1420 fF in both) took 1253 s of one core to 1.0 ms at tt beside three to five other runs, 0.05 ms a minute, where the runs of the CI run of 03ae7d3 averaged 0.06 to 0.07 ms a minute with six at once (5.45 ms in 77 to 88 minutes). In that pairing the branch took 1358 s, 8.4 % more, and the schematic first integrator 875 s. ngspice's KLU and Sparse solvers gave 430 s and 426 s on the same 0.3 ms deck, so the linear solver is not where the time goes. Scaled from the timed base runs of the entry above (73.0 to 74.1 minutes at ss for 5.45 ms), 5.30 ms and 8.4 % give about 79 minutes, within the 85 minutes the gain frame needs; that is an estimate, not a timed run, so the gain frame stays off main.
-- **The gain-frame bench reads the odd-cycle offset at its limit.** On the drawn cell of a118000 at tt it gave 0.502 mV against 0.5 mV, with the reference step 0.72 % off a1 times VREF and the ratio to the 0.4 V step 0.018 % off; an earlier draw of the same devices gave 0.487, 0.107 and 0.099 mV at tt, ss and ff. The planted fault with VREF on the VINN side gave 200.2 % on the reference row at tt. The bench steps at 20 ns, as the calibration-short bench does, whose reading scatters by up to 0.2 mV there (First integrator layout), so these offsets are not resolved either.
+- **The gain-frame bench reads the odd-cycle offset at its limit.** On the drawn cell of a118000 at tt it gave 0.502 mV against 0.5 mV, with the reference step 0.72 % off a1 times VREF and the ratio to the 0.4 V step 0.018 % off; an earlier draw of the same devices gave 0.487, 0.107 and 0.099 mV at tt, ss and ff. The planted fault with VREF on the VINN side gave 200.2 % on the reference row at tt. The bench steps at 20 ns, as the calibration-short bench does, whose reading scatters by up to 0.2 mV there (First integrator layout), so these offsets are not resolved either. A scratch copy of the deck at 2 ns steps on a118000 gave an odd offset of 0.058 and 0.103 mV, a reference step 0.62 and 0.61 % off and a ratio 0.076 and 0.109 % off at tt and ff, so resolved the offset sits well inside its row and the ratio at ff just over its 0.1 %.
 - **The gain-frame bench's reference level was lost.** Its `meas` results take the names of the time vectors they read, so a reading of VREF at the fourth case's time read at the measured x1 instead, about -0.4 ns. The bench now reads VREF at the first case's start, a vector no `meas` overwrites.
 - **The input steps left up to 36 uV on the input.** The deck stepped the input when its frame count passed a tenth of a reset clock, so the tanh of the next step, a tenth short of its own count, held 4.5e-5 of that step's height on the input through the whole frame: 18 uV at 0 V and 36 uV at +0.4 V, a quarter and a third of a code step. The deck's input sources alone, driven in ngspice by a stand-in for RST, CAL and GCAL, read 0.399963 V through the +0.4 V conversion. Each step now lands a quarter into its reset clock, still in PH2 and long before that clock's PH1 samples the input, and the same check (tests/test_adc_deck.py) holds every frame's input within 1 uV from the middle of its reset clock.
 - **The first time-point run at ss held only 18 clocks.** Calibration starts at 195 us at ss against 172 us at tt, and a stop at 345 us left fewer than 20 clocks after it. The points bench now stops at 360 us.

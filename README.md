@@ -60,6 +60,8 @@ Against the CI run of a27bb40, before the clock generator's delays became single
 - the shortest early-to-late spacing grew from 3.79 ns to 6.1 ns and the non-overlap at ff shrank from 12.0 ns to 11.7 ns;
 - the calibration-short figures moved within their limits; at the crossing of slow passives and fast transistors the shorted-cycle error rose from 0.25 mV to 0.36 mV against 0.5 mV (crossings note).
 
+The calibration-short figures above come from the bench's 20 ns maximum step, which leaves them scattered by up to 0.2 mV; at 2 ns the same cell reads 0.41, 0.33 and 0.41 mV at tt, ss and ff (hand runs of scratch copies of the deck, design failures note under Block benches), still within 0.5 mV.
+
 The crossings (slow-cold at 1.32 V, fast-hot at 1.08 V, and slow passives with fast transistors and the reverse) met every row they ran; the crossings note has each figure and its run.
 
 Supply currents at tt in the same CI run: OTA1 1.46 uA (extracted), OTA2 0.73 uA, bias 0.47 uA, comparator 10 nA, and the clock generator with the second network's gates 0.37 uA, from the block benches. The same bench gave 0.17 uA at tt with the earlier delay stages (a hand run on 0900049); the slow RC ramps draw short-circuit current in the phase buffers that read them.

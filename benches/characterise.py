@@ -108,7 +108,7 @@ write {raw} x
 
 FIRST_CIRCUIT = """* FIRST INTEGRATOR WITH ITS NEXT STAGE
 Vcal cal 0 0
-Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db cal rst vdd 0 ardelt_integ1
+Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db cal 0 0 rst vdd 0 ardelt_integ1
 Xload outp outn vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db rst vdd 0 ardelt_sc2
 """
 
@@ -138,7 +138,7 @@ Vsourcep sourcep 0 0.6
 Vsourcen sourcen 0 0.6
 Rsourcep sourcep vinp 50k
 Rsourcen sourcen vinn 50k
-Xdut vinp vinn vref outp1 outn1 fbp1 fbn1 ib1 cm1 cm1 ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db cal rst vdd 0 ardelt_integ1
+Xdut vinp vinn vref outp1 outn1 fbp1 fbn1 ib1 cm1 cm1 ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db cal 0 0 rst vdd 0 ardelt_integ1
 Xload outp1 outn1 vref vref vref vref vref ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db rst vdd 0 ardelt_sc2
 Vbreakp1 fbp1 outp1 dc 0 ac 0.5
 Vbreakn1 fbn1 outn1 dc 0 ac -0.5

@@ -89,6 +89,27 @@ def test_unknown_outputs_missing_or_garbled(log):
         logic.parse_unknown_outputs(log)
 
 
+RESET_LOG = "clock edges 2035, bits checked 89540, READY pulses 3, gain frames 2\nwrong_reset_values = 4\nunknown_outputs = 0\n"
+
+
+def test_wrong_reset_values_known_count():
+    assert logic.parse_wrong_reset_values(RESET_LOG) == 4
+    assert logic.parse_unknown_outputs(RESET_LOG) == 0
+
+
+@pytest.mark.parametrize("log", ["wrong_reset_values = 0\nwrong_reset_values = 2\n",
+                                 "wrong_reset_values = 2\nwrong_reset_values = 0\n"])
+def test_wrong_reset_values_two_counts(log):
+    with pytest.raises(logic.BenchError):
+        logic.parse_wrong_reset_values(log)
+
+
+@pytest.mark.parametrize("log", ["unknown_outputs = 0\n", "wrong_reset_values = \n", "wrong_reset_values = -3\n"])
+def test_wrong_reset_values_missing_or_garbled(log):
+    with pytest.raises(logic.BenchError):
+        logic.parse_wrong_reset_values(log)
+
+
 # BENCHES
 
 def test_time_out_raises(tmp_path, monkeypatch):
@@ -100,7 +121,7 @@ def test_time_out_raises(tmp_path, monkeypatch):
 def test_real_rtl(tmp_path):
     result = run_logic(tmp_path / "run")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"failures": 0, "unknown_outputs": 0}
+    assert figures(result.stdout) == {"failures": 0, "unknown_outputs": 0, "wrong_reset_values": 0}
 
 
 def test_broken_rtl_prints_no_figure(tmp_path):

@@ -8,6 +8,7 @@ module decimator_all_ones;
     logic frame_end = 1'b0;
     logic signed [15:0] code;
     logic ready;
+    logic gain_ok;
 
     ardelt_decim dut (
         .ckl(ckl),
@@ -16,8 +17,10 @@ module decimator_all_ones;
         .sample(sample),
         .frame_end(frame_end),
         .cal(1'b0),
+        .gcal(1'b0),
         .code(code),
-        .ready(ready)
+        .ready(ready),
+        .gain_ok(gain_ok)
     );
 
     always #5 ckl = ~ckl;

@@ -1,6 +1,6 @@
 # Ardelt
 
-Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 °C) for the housekeeping channel of a power-management chip. It converts a differential input of ±0.4 V around 0.6 V into a signed 16-bit code about 992 times a second. Each conversion resets both integrators, runs 128 cycles of a switched-capacitor loop with a 1-bit quantizer and counts the bit stream with a cascade of two counters. At power-up the converter converts its own shorted input once and subtracts that code from every later code.
+Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 °C) for the housekeeping channel of a power-management chip. It converts a differential input of ±0.4 V around 0.6 V into a signed 16-bit code about 992 times a second. Each conversion resets both integrators, runs 128 cycles of a switched-capacitor loop with a 1-bit quantizer and counts the bit stream with a cascade of two counters. At power-up the converter converts its own shorted input once and subtracts that code from every later code. After the first code it converts a known pattern of VREF through the same input capacitors once, and scales every later code by the ratio of that frame's code to its ideal value, which makes the converter ratiometric to VREF.
 
 ```
                  VREF (0.5 V, also the common-mode reference)
@@ -13,8 +13,8 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
  CLK --[ clkgen ]--> PH1 PH1D PH2 PH2D (+ inverses), STROBE                |  logic (d_cosim)  |
                  \--> CKL ------------------------------------------------>|  sequencer        |--> CODE[15:0]
  VDD --[ bias: constant-gm, rppd, start-up ]--> IB1 IB2                    |  decimator        |--> READY
-                 \--> BIAS_OK --------------------------------------------->|                   |
-                                   RST, CAL (to sc1, sc2, latch) <---------+-------------------+
+                 \--> BIAS_OK --------------------------------------------->|  gain divider     |--> GAIN_OK
+                   RST (to sc1, sc2, latch), CAL, GCAL, GSEL (to sc1) <----+-------------------+
 ```
 
 ## Results
@@ -93,7 +93,8 @@ The rule-margin script follows the rules as the datasheet states them. The kit's
 | VREF | in | 0.5 V reference, also the common mode of both integrators |
 | CLK | in | 128 kHz clock |
 | READY | out | high for one CKL clock when CODE is new |
-| CODE_0 … CODE_15 | out | signed code, CODE = q − q_cal, one step is VREF/4064 (123 uV) |
+| GAIN_OK | out | high from READY of the first gain-corrected code until a brown-out; low if the gain frame was rejected |
+| CODE_0 … CODE_15 | out | signed code, CODE = q − q_cal before the gain frame and round((q − q_cal) K / 2^16) after it, one step is VREF/4064 (123 uV) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Files
@@ -102,10 +103,10 @@ The rule-margin script follows the rules as the datasheet states them. The kit's
 |---|---|
 | analog/ | one hand-written subcircuit a block: ardelt_sc1, ardelt_sc2, ardelt_ota1, ardelt_ota2, ardelt_comp, ardelt_clkgen, ardelt_bias, the first integrator ardelt_integ1 and the top ardelt |
 | layout/ | the script that draws ardelt_integ1 from the kit's PCells, the rule-margin script and the script that renders the layout picture |
-| rtl/ | sequencer, decimator, the d_cosim wrapper and the real-number model of the modulator in SystemVerilog |
+| rtl/ | sequencer, decimator with the gain divider and multiplier, the d_cosim wrapper and the real-number model of the modulator in SystemVerilog |
 | benches/ | ngspice decks; the whole-converter, model, characterisation, noise, crossings, time-step and time-point benches in Python; the logic bench and reset test in SystemVerilog; the crossings and time-step configurations, which CI does not run |
 | flow/ | the OpenROAD flow script of the logic, its design configuration and constraints |
-| ardelt/ | measurements, the ideal loop, the noise weighting, the model's parameter extraction and runner, the spectrum and the attribution of time points to events |
+| ardelt/ | measurements, the ideal loop, the gain calibration's integer arithmetic, the noise weighting, the model's parameter extraction and runner, the spectrum and the attribution of time points to events |
 | tests/ | pytest tests, with their own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (ardelt of kind models, integ1 of kind analog), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossings, the plots and the scripts that make the plots and the datasheet's electrical table |

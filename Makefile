@@ -10,10 +10,10 @@ build/ardelt_cosim.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-sim: all
+sim: all extracted
 	signoff sim signoff/ardelt.toml adc --corner tt
 
-model:
+model: extracted
 	signoff sim signoff/ardelt.toml model --corner tt
 
 logic:
@@ -43,13 +43,13 @@ extracted: layout
 layout_picture: layout
 	klayout -zz -r layout/render.py -rd gds=build/ardelt_integ1.gds -rd png=doc/integ1_layout.png
 
-crossings: all
+crossings: all extracted
 	python3 benches/crossings.py --out build/crossings
 
-timestep: all
+timestep: all extracted
 	signoff sim benches/timestep.toml timestep --corner tt --samples 0 -j 1 --out build/timestep
 
-points: all
+points: all extracted
 	signoff sim benches/timestep.toml points --corner tt --samples 0 -j 1 --out build/points
 
 check: test extracted

@@ -21,6 +21,8 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 Every figure below comes from the CI run of commit fbc6ed3, and each but the comparator's decision at ss (8.30 ns) was the same in the CI run of 483a679 (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. The clock and comparator benches load the clock generator with the extracted first integrator, as the whole converter does. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
 
+These runs simulated Magic's extracted netlist, with each gate finger as a transistor of its own. The benches now simulate it with each device's fingers merged into one instance (`make extracted`, layout/merge_fingers.py), which takes the first integrator from 198 transistors to 95 and leaves every wiring capacitor in place. No CI run has yet given the results below on the merged netlist.
+
 | figure | result | limit | where |
 |---|---|---|---|
 | calibrated conversions within 50 mV | 3 of 3 in all six runs | 3 | tt, ss and ff, samples 1 and 2 |
@@ -123,10 +125,11 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make flow` | takes the logic through the kit's OpenROAD flow and times it at the slow and fast corners |
 | `make plots` | redraws the datasheet's plots from build/signoff/ardelt/spec, which a `signoff run` leaves |
 | `make layout` | draws build/ardelt_integ1.gds and prints its rule margins |
+| `make extracted` | extracts the drawn cell through `signoff extract` and writes build/ardelt_integ1_merged.spice, the netlist that the benches simulate, with each device's fingers merged |
 | `make layout_picture` | renders doc/integ1_layout.png from the drawn cell |
 | `make crossings` | runs each block's shortest bench at the four crossing corners and writes doc/crossings.md (14 to 16 minutes of one core in the runs on f27d353 and 7082179) |
 | `make timestep` | the time-step study of the whole-converter deck, 20 clocks past the start of calibration at tt (53 minutes of one core, beside other runs) |
 | `make points` | the accepted time points a clock of the whole-converter deck with the adc bench's solver, by block, by event and by window after the CLK edge, over 20 clocks past the start of calibration at tt (294 s of one core beside three other runs, on 7d130fa) |
-| `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make check` | builds the logic, the layout and its merged netlist, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of fbc6ed3 the whole-converter runs, six at once on eight cores with each model replay beside its transistor run, took 57 to 64 minutes (ff 58 and 58, tt 59 and 60, ss 64 and 64), the spec check 3846 s (64 minutes), the faults 357 s, and the whole of `.ci/run` 71 minutes. The same circuit took 52 to 58 minutes a run and 66 minutes in all in the CI run of 483a679. In the CI run of a27bb40, with the earlier clock generator and each replay after its run, the runs took 75 to 82 minutes, the spec check 92 minutes and the whole CI 101 minutes. The runs still miss the plan's 40 minutes and the whole CI the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-point study and its three attempts under Whole-converter bench.
+`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of fbc6ed3 the whole-converter runs, six at once on eight cores with each model replay beside its transistor run, took 57 to 64 minutes (ff 58 and 58, tt 59 and 60, ss 64 and 64), the spec check 3846 s (64 minutes), the faults 357 s, and the whole of `.ci/run` 71 minutes. The same circuit took 52 to 58 minutes a run and 66 minutes in all in the CI run of 483a679. In the CI run of a27bb40, with the earlier clock generator and each replay after its run, the runs took 75 to 82 minutes, the spec check 92 minutes and the whole CI 101 minutes. The runs still miss the plan's 40 minutes and the whole CI the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-point study and its three attempts under Whole-converter bench. The CI run of b321371, with the benches of a5e78f8 (69 minutes), did not finish within 120 minutes; the design failures note has the hand runs that followed and the merged netlist that cut a run by about a third.

@@ -92,7 +92,7 @@ The first calibrated code came 2.18 to 2.21 ms after the start of the ramp in th
 ## Electrical characteristics
 
 The three sources are:
-- **transistors** in ngspice, with the first integrator as extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads;
+- **transistors** in ngspice, with the first integrator as extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads; the runs below simulated Magic's netlist with a transistor a gate finger, and the benches now merge each device's fingers into one instance;
 - the **model**, rtl/ardelt_model.sv, a real-number model of the loop whose parameters the same bench measures on short block decks at the corner being judged;
 - the **logic** in Icarus, and through the kit's OpenROAD flow.
 

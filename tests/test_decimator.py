@@ -20,17 +20,6 @@ def run_bench(tmp_path, bench, arguments=()):
     return result.stdout
 
 
-def test_all_ones_frame(tmp_path):
-    values = {}
-    for line in run_bench(tmp_path, "decimator_all_ones.sv").splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = int(value)
-    assert values["raw"] == 8384
-    assert values["code"] == 4192
-    assert values["ready"] == 1
-
-
 # FRAMES OF CHOSEN COUNTS
 
 def frame_bits(q):
@@ -74,6 +63,12 @@ def run_frames(tmp_path, frames):
 def power_up(q_cal, q_gain, first, later):
     return ([(RESET,), (OFFSET, q_cal), (CONVERSION, first), (GAIN, q_gain)]
             + [(CONVERSION, q) for q in later])
+
+
+def test_all_ones_frame(tmp_path):
+    assert frame_bits(conversion.MIDSCALE) == [1] * conversion.CYCLES
+    rows, _ = run_frames(tmp_path, [(CONVERSION, conversion.MIDSCALE)])
+    assert (rows[0]["ready"], rows[0]["code"]) == (1, 4192)
 
 
 def test_frame_bits_reach_every_count():

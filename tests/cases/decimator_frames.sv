@@ -28,18 +28,7 @@ module decimator_frames;
     logic ready;
     logic gain_ok;
 
-    ardelt_decim dut (
-        .ckl(ckl),
-        .reset_n(reset_n),
-        .d(d),
-        .sample(sample),
-        .frame_end(frame_end),
-        .cal(cal),
-        .gcal(gcal),
-        .code(code),
-        .ready(ready),
-        .gain_ok(gain_ok)
-    );
+    ardelt_decim dut (.*);
 
     always #5 ckl = ~ckl;
 

@@ -66,6 +66,9 @@ XMref1n VREF GSEL VMP VSS sg13_lv_nmos w=0.5u l=0.13u
 XMref1p VREF GSELB VMP VDD sg13_lv_pmos w=1u l=0.13u
 * VSS passes an NMOS alone
 XMref2n VSS GSEL VMN VSS sg13_lv_nmos w=0.5u l=0.13u
+* Dummy of XMref1p, held off, so that VMN carries the same junction as VMP and the sampling
+* switches' charge splits alike on both sides.
+XMref2d VMN VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
 * Odd cycles: both sides shorted, so PH1D shorts the left plates at about 0.25 V.
 XModd1n VMP GCAL VMO VSS sg13_lv_nmos w=0.5u l=0.13u
 XModd2n VMO GSELB VMN VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -75,7 +75,7 @@ The plan was reviewed before design work by reading the specification and the pl
    * - 13
      - The five-frame run did not fit CI: a run took 75 to 82 minutes for 4.45 ms, and 5.45 ms with about 45 more devices would take 103 to 113 minutes, with CI past the 120-minute cut.
      - high
-     - The gain frame goes in only when a five-frame run fits 85 minutes with six at once. The gain frame's switches sit behind the existing sampling switches, so the first switch network gains 13 MOS and the top level two kit buffers, and the run stops eight clocks after its last READY (5.30 ms).
+     - The gain frame goes in only when a five-frame run fits 85 minutes with six at once. The gain frame's switches sit behind the existing sampling switches, so the first switch network gains 13 MOS and a dummy and the top level two kit buffers, and the run stops eight clocks after its last READY (5.30 ms).
      - each whole-converter run's time in CI; paired runs of the whole-converter deck to 0.6 ms with and without the gain frame's devices (design failures note, Whole-converter bench)
    * - 14
      - No check saw the gain correction: the adc bench expected CODE = q − q_cal, and a logic that never applied K, or a GSEL one cycle late, would have passed the 10 mV transfer and 1.5 mV agreement rows.

@@ -313,6 +313,7 @@ def right_rows():
         pmos("Mi1p", 2, 0.13, ["VINP", "VMP"], "GCAL"),
         pmos("Mref1p", 1, 0.13, ["VREF", "VMP"], "GSELB"),
         pmos("Mi2p", 2, 0.13, ["VMN", "VINN"], "GCAL"),
+        pmos("Mref2d", 1, 0.13, ["VMN", "VDD"], "VDD"),
         pmos("Mgcp", 0.3, 0.13, ["GCALB", "VDD"], "GCAL"),
         pmos("Mgsp", 0.3, 0.13, ["GSELB", "VDD"], "GSEL"),
         tap("Tw4", "ntap1", "VDD", 4),

@@ -21,7 +21,7 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
 
 Every figure below comes from the CI run of commit fbc6ed3, and each but the comparator's decision at ss (8.30 ns) was the same in the CI run of 483a679 (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. The clock and comparator benches load the clock generator with the extracted first integrator, as the whole converter does. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
 
-These runs simulated Magic's extracted netlist, with each gate finger as a transistor of its own. The benches now simulate it with each device's fingers merged into one instance (`make extracted`, layout/merge_fingers.py), which takes the first integrator from 211 transistors to 108 and leaves every wiring capacitor in place. No CI run has yet given the results below on the merged netlist.
+These runs simulated Magic's extracted netlist, with each gate finger as a transistor of its own. The benches now simulate it with each device's fingers merged into one instance (`make extracted`, layout/merge_fingers.py), which takes the first integrator from 212 transistors to 109 and leaves every wiring capacitor in place. No CI run has yet given the results below on the merged netlist.
 
 | figure | result | limit | where |
 |---|---|---|---|

@@ -136,7 +136,20 @@ Each entry is a failure met while building the converter, with its cause and the
 
 ## Block benches
 
-- **The gain frame's devices raised the calibration-short error at ff.** With a 2 ns maximum step (scratch copies of the bench on the merged netlist of the branch) the cell read 0.382 mV at tt and 0.450 mV at ff, where main's cell read 0.41 mV at both. VMP carried the VREF switch's PMOS junction and VMN had nothing in its place, so the sampling switches' charge split differently on the two sides; the calibration short samples both left plates from VMN and no longer matched a zero-input cycle. Fix: a dummy of that PMOS on VMN, held off (XMref2d), drawn beside the VINN disconnect switch. At 2 ns the cell then read 0.361 mV at tt and 0.263 mV at ff, with the one-cycle input gain error at 0.104 % and 0.019 % against 0.248 % and 0.142 %. The gain-frame bench at 2 ns and ff read 0.517 %, 0.160 mV and 0.024 % for reference, odd offset and ratio, against 0.627 %, 0.082 mV and 0.097 % without the dummy. `signoff run signoff/integ1.toml -j 1` passed with it: DRC 0, LVS matched, OTA1's extracted margin 64.93° at worst and 1553.3 fF of wiring. ss was not run.
+- **The gain frame's devices raised the calibration-short error at ff.** With a 2 ns maximum step (scratch copies of the bench on the merged netlist of the branch) the cell read 0.382 mV at tt and 0.450 mV at ff, where main's cell read 0.41 mV at both. VMP carried the VREF switch's PMOS junction and VMN had nothing in its place, so the sampling switches' charge split differently on the two sides; the calibration short samples both left plates from VMN and no longer matched a zero-input cycle. Fix: a dummy of that PMOS on VMN, held off (XMref2d), drawn beside the VINN disconnect switch. At 2 ns the cell then read 0.361 mV at tt and 0.263 mV at ff, with the one-cycle input gain error at 0.104 % and 0.019 % against 0.248 % and 0.142 %. The gain-frame bench at 2 ns and ff read 0.517 %, 0.160 mV and 0.024 % for reference, odd offset and ratio, against 0.627 %, 0.082 mV and 0.097 % without the dummy. `signoff run signoff/integ1.toml -j 1` passed with it: DRC 0, LVS matched, OTA1's extracted margin 64.93° at worst and 1553.3 fF of wiring.
+
+  With the dummy, scratch copies of the two benches at 2 ns read, and the benches as they are (20 ns) read under `signoff sim` on 6256443:
+
+  | figure | tt | ss | ff | limit |
+  |---|---|---|---|---|
+  | calibration short, 2 ns | 0.361 mV | 0.324 mV | 0.263 mV | 0.5 mV |
+  | calibration short, 20 ns | 0.071 mV | 0.015 mV | 0.272 mV | 0.5 mV |
+  | gain-frame reference, 2 ns | 0.467 % | 0.440 % | 0.517 % | 1 % |
+  | gain-frame odd offset, 2 ns | 0.042 mV | 0.041 mV | 0.160 mV | 0.5 mV |
+  | gain-frame odd offset, 20 ns | 0.021 mV | 0.437 mV | 0.149 mV | 0.5 mV |
+  | gain-frame ratio, 2 ns | 0.037 % | 0.041 % | 0.024 % | 0.1 % |
+
+  The 20 ns odd offset at ss sits within 0.07 mV of its limit where the resolved figure is a tenth of it, so the gain-frame bench needs the finer step before it gates CI; at 2 ns it takes about 400 s of one core a corner against 150 s.
 - **The calibration-short bench does not resolve its row at its 20 ns maximum step.** Changes of the extracted netlist that do nothing electrically move the figure by up to 0.2 mV there: on the branch gain's drawn cell at tt it read 0.60 mV, 0.40 mV with 5 fF added between VDD and VSS and 0.57 mV with 3 fF between VREF and VDD, and reltol = 1e-5 did not settle it. With a 2 ns maximum step it settles, at 6.5 to 10 minutes of one core a corner instead of 2.3, and the drawn cell of main then reads 0.41, 0.33 and 0.41 mV at tt, ss and ff against the 0.064, 0.026 and 0.142 mV of the bench as it is (hand runs of scratch copies of the deck). The row stays met, with about 0.1 mV of margin where CI's readings suggested 0.36. Averaging every P/N coupling onto XP/XN, RPP/RPN and FBP/FBN takes it to about 0.08 mV, so the summing-node asymmetries above set it. The bench still steps at 20 ns.
 - **The clock bench gave no figures under signoff.** Its supply-current window ended after the last time point, which signoff refuses. The transient now runs to 33 us.
 - **The unresolved-comparison bench gave no figures under signoff.** Its crossing measures find nothing when D does not move, which is the expected case, and signoff voids a run on a failed measure. The bench lists them in may_fail.

@@ -285,9 +285,6 @@ def model_codes(environment, folder):
 def _replay(environment, folder, results):
     # own process group, so that stopping the replay ends its ngspice runs too
     os.setpgrp()
-    # The six transistor runs set the wall time, so the replay yields to them; it only has to
-    # end before its own transistor run does.
-    os.nice(10)
     # the replay's figures are not the bench's, so nothing of it reaches standard output
     os.dup2(2, 1)
     sys.stdout = sys.stderr

@@ -93,7 +93,7 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The gain-frame bench reads the odd-cycle offset at its limit.** On the drawn cell of a118000 at tt it gave 0.502 mV against 0.5 mV, with the reference step 0.72 % off a1 times VREF and the ratio to the 0.4 V step 0.018 % off; an earlier draw of the same devices gave 0.487, 0.107 and 0.099 mV at tt, ss and ff. The planted fault with VREF on the VINN side gave 200.2 % on the reference row at tt. The bench steps at 20 ns, as the calibration-short bench does, whose reading scatters by up to 0.2 mV there (First integrator layout), so these offsets are not resolved either. A scratch copy of the deck at 2 ns steps on a118000 gave an odd offset of 0.058 and 0.103 mV, a reference step 0.62 and 0.61 % off and a ratio 0.076 and 0.109 % off at tt and ff, so resolved the offset sits well inside its row and the ratio at ff just over its 0.1 %.
 - **The gain-frame bench's reference level was lost.** Its `meas` results take the names of the time vectors they read, so a reading of VREF at the fourth case's time read at the measured x1 instead, about -0.4 ns. The bench now reads VREF at the first case's start, a vector no `meas` overwrites.
 - **The input steps left up to 36 uV on the input.** The deck stepped the input when its frame count passed a tenth of a reset clock, so the tanh of the next step, a tenth short of its own count, held 4.5e-5 of that step's height on the input through the whole frame: 18 uV at 0 V and 36 uV at +0.4 V, a quarter and a third of a code step. The deck's input sources alone, driven in ngspice by a stand-in for RST, CAL and GCAL, read 0.399963 V through the +0.4 V conversion. Each step now lands a quarter into its reset clock, still in PH2 and long before that clock's PH1 samples the input, and the same check (tests/test_adc_deck.py) holds every frame's input within 1 uV from the middle of its reset clock.
-- **The CI run of b321371 did not finish within its 120 minutes.** Its tree differed from that of a5e78f8, whose CI run passed in 69 minutes, only in two notes, so the machine ran the same benches far slower. Hand runs here that day agree: the whole-converter deck of a5e78f8 at tt took 170 s for 16 clocks with two runs at once, where the CI run of fbc6ed3 averaged about 100 s with six at once. A profile of one run (perf, 10 s at ss) put 69 % of the time in the PSP103 model and its maths, and Magic writes each gate finger as a transistor of its own, so the first integrator's 198 extracted transistors are 95 devices. Fix: `make extracted` merges the fingers of each device into one instance of ng fingers with the summed junction areas and perimeters (layout/merge_fingers.py), and the benches simulate that netlist through signoff's `extracted` key. Paired runs of `signoff sim` to 1.0 ms at tt (a5e78f8, two at once) took 115 s against 170 s for 16 clocks after the supply ramp, 32 % less. The calibration-short bench with a 2 ns maximum step (scratch copies, tt) read 0.399 mV and 0.252 % on the merged netlist against 0.412 mV and 0.237 % on Magic's, in 262 s against 456 s. The model replay beside each run now yields its core (nice 10): with the six replays it put twelve runs on eight cores for their first 9 minutes.
+- **The CI run of b321371 did not finish within its 120 minutes.** Its tree differed from that of a5e78f8, whose CI run passed in 69 minutes, only in two notes, so the machine ran the same benches far slower. Hand runs here that day agree: the whole-converter deck of a5e78f8 at tt took 170 s for 16 clocks with two runs at once, where the CI run of fbc6ed3 averaged about 100 s with six at once. A profile of one run (perf, 10 s at ss) put 69 % of the time in the PSP103 model and its maths, and Magic writes each gate finger as a transistor of its own, so the first integrator's 198 extracted transistors are 95 devices. Fix: `make extracted` merges the fingers of each device into one instance of ng fingers with the summed junction areas and perimeters (layout/merge_fingers.py), and the benches simulate that netlist through signoff's `extracted` key. Paired runs of `signoff sim` to 1.0 ms at tt (a5e78f8, two at once) took 115 s against 170 s for 16 clocks after the supply ramp, 32 % less. The calibration-short bench with a 2 ns maximum step (scratch copies, tt) read 0.399 mV and 0.252 % on the merged netlist against 0.412 mV and 0.237 % on Magic's, in 262 s against 456 s. We also ran the model replay beside each run at nice 10, since with the six replays twelve runs shared eight cores for their first 9 minutes. In the CI run of 959ea78 here the other benches then kept every core, and each replay's first characterisation deck stopped at its 600 s limit, so model_agreement had no figure in any of the six runs. The replay runs at normal priority again.
 - **The first time-point run at ss held only 18 clocks.** Calibration starts at 195 us at ss against 172 us at tt, and a stop at 345 us left fewer than 20 clocks after it. The points bench now stops at 360 us.
 - **The first time-point run stopped reading its raw file.** ngspice's binary raw file lists the logic's output bridge current twice; the reader now keeps repeats as NAME#2, as the ASCII reader does.
 - **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made the runs take 97 to 114 minutes in the CI run of e9fdb9e, so the limit became 178 minutes, within the bench's 180. With the two solver stages the runs took 75 to 82 minutes in the CI run of f27d353, and the limit is now 118 minutes, within the bench's 120.

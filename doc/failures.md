@@ -88,8 +88,8 @@ Each entry is a failure met while building the converter, with its cause and the
 
   Each simulated millisecond after the start-up cost about 20 % more than in the timed runs, and most of the faults' time was the gain-frame bench, which ran its three corners one after the other at 2 ns steps in its fault. The run also failed the calibration-short row (1.57 to 1.70 mV against 0.5 mV), a fault of that bench's reading point and solver settings that the branch mends (0.13 to 0.18 mV in hand runs of `signoff sim` on 9657c5f at tt, ss and ff). `make points` on 868b045 (tt, 20 clocks from the start of the offset frame, beside one other run) gave 621.1 points a clock against 602.5 on 7d130fa, and 375 s against 294 s. The first integrator's gates and plates took 94.5 points a clock against 54.8: NSAMPLE 15.1, the odd-cycle NOR's stack nodes ODDM 12.0 (11.0 of them between edges, where those nodes float), GAIN 11.0, GCAL 7.9 and ODD 6.1. Most of them coincide with the PH1D edges that the run pays for anyway, so the run time grew more than the points. The gain frame stays on the branch until the run time allows it. In that run the gain error after correction was 0.13 % at worst against 0.3 %, and the transfer error 0.71 mV against 2 mV.
 - **The lean gain frame could not be shown to fit CI either.** We rebuilt the gain frame on the branch gain with the reference behind the existing sampling switches: 13 MOS in the first switch network and two kit buffers at the top level, the drawn integrator, the logic and a five-frame bench stopping at 5.30 ms. Paired hand runs of the whole-converter bench (`signoff sim`, ARDELT_STOP = 1.0 ms) at tt on the extracted integrator, on one core each, took 1358 s against 1253 s for this netlist, 8.4 % more; scaled from the timed base runs above, a five-frame run would take about 79 minutes at ss. Its CI run, started on a clean clone of 36779b7, advanced only 0.031 ms of simulated time a minute with six at once, about half the rate of the CI run of 03ae7d3, and was stopped after 28 minutes: this machine ran the unchanged netlist at 0.05 ms a minute beside three to five other runs. The branch's design failures note has the figures; the gain frame stays off main until a CI run shows the gate.
-- **The CI run of b321371 did not finish within its 120 minutes.** Its tree differed from that of a5e78f8, whose CI run passed in 69 minutes, only in two notes, so the machine ran the same benches far slower. Hand runs here that day agree: the whole-converter deck of a5e78f8 at tt took 170 s for 16 clocks with two runs at once, where the CI run of fbc6ed3 averaged about 100 s with six at once. A profile of one run (perf, 10 s at ss) put 69 % of the time in the PSP103 model and its maths, and Magic writes each gate finger as a transistor of its own, so the first integrator's 198 extracted transistors are 95 devices.
-- **Merging the fingers missed the model agreement row.** We merged the fingers of each device of the extracted netlist into one instance of ng fingers with the summed junction areas and perimeters, and let the benches simulate that netlist through signoff's `extracted` key (branch merged-fingers, 45358b5). Paired runs of `signoff sim` to 1.0 ms at tt took 115 s against 170 s for 16 clocks after the supply ramp, 32 % less, and the calibration-short bench at 2 ns (tt) read 0.399 mV and 0.252 % against 0.412 mV and 0.237 %, in 262 s against 456 s. Its CI run here (45358b5, clean clone, empty HOME) took about 76 to 85 minutes a whole-converter run, 5071 s for the spec check and 5584 s to the end of the ardelt configuration, but model_agreement read 1.599 mV against 1.5 mV at ff sample 2: the transistors gave 0, 3218 and -3223 where the model gave 0, 3212 and -3210, and the other five runs read 0.37 to 1.11 mV. The nominal bench figures above agree with Magic's netlist; the mismatch samples do not, since each merged device takes one draw where each finger took its own, and every later draw moves with it. The row was met before, so the benches simulate Magic's netlist again and the merge stays on its branch. A first CI run of the merge (959ea78) also ran the model replay at nice 10; the other benches then kept every core, each replay's first characterisation deck stopped at its 600 s limit, and model_agreement had no figure at all.
+- **The CI run of b321371 did not finish within its 120 minutes.** Its tree differed from that of a5e78f8, whose CI run passed in 69 minutes, only in two notes, so the machine ran the same benches far slower. Hand runs here that day agree: `signoff sim` of the whole-converter bench on b321371 at tt took 170 s for 16 clocks with two runs at once, where the runs at tt of the CI run of fbc6ed3 averaged about 100 s with six at once. A profile of 10 s of one ss run of the branch gain (perf, merged netlist below) put 69 % of the time in the PSP103 model and its maths, and Magic writes each gate finger as a transistor of its own, so the first integrator's 198 extracted transistors are 95 devices.
+- **Merging the fingers missed the model agreement row.** We merged the fingers of each device of the extracted netlist into one instance of ng fingers with the summed junction areas and perimeters, and let the benches simulate that netlist through signoff's `extracted` key (branch merged-fingers, 45358b5). Paired runs of `signoff sim` on b321371 to 1.0 ms at tt took 115 s against 170 s for 16 clocks after the supply ramp, 32 % less, and the calibration-short bench at 2 ns (tt) read 0.399 mV and 0.252 % against 0.412 mV and 0.237 %, in 262 s against 456 s. Its CI run here (45358b5, clean clone, empty HOME) took about 76 to 85 minutes a whole-converter run, 5071 s for the spec check and 5584 s to the end of the ardelt configuration, but model_agreement read 1.599 mV against 1.5 mV at ff sample 2: the transistors gave 0, 3218 and -3223 where the model gave 0, 3212 and -3210, and the other five runs read 0.37 to 1.11 mV. The nominal bench figures above agree with Magic's netlist; the mismatch samples do not, since each merged device takes one draw where each finger took its own, and every later draw moves with it. The row was met before, so the benches simulate Magic's netlist again and the merge stays on its branch. A first CI run of the merge (959ea78) also ran the model replay at nice 10; the other benches then kept every core, each replay's first characterisation deck stopped at its 600 s limit, and model_agreement had no figure at all.
 - **The first time-point run at ss held only 18 clocks.** Calibration starts at 195 us at ss against 172 us at tt, and a stop at 345 us left fewer than 20 clocks after it. The points bench now stops at 360 us.
 - **The first time-point run stopped reading its raw file.** ngspice's binary raw file lists the logic's output bridge current twice; the reader now keeps repeats as NAME#2, as the ASCII reader does.
 - **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made the runs take 97 to 114 minutes in the CI run of e9fdb9e, so the limit became 178 minutes, within the bench's 180. With the two solver stages the runs took 75 to 82 minutes in the CI run of f27d353, and the limit is now 118 minutes, within the bench's 120.

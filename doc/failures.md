@@ -150,6 +150,7 @@ Each entry is a failure met while building the converter, with its cause and the
   | gain-frame ratio, 2 ns | 0.037 % | 0.041 % | 0.024 % | 0.1 % |
 
   The 20 ns odd offset at ss sits within 0.07 mV of its limit where the resolved figure is a tenth of it, so the gain-frame bench needs the finer step before it gates CI; at 2 ns it takes about 400 s of one core a corner against 150 s.
+- **Breakpoints over the measured cycles did not stand in for the 2 ns step.** A 2 ns triangle source from half a clock before the gain-frame bench's measured cycles, which only forces time points there, read 0.349 mV odd offset, 0.687 % reference and 0.011 % ratio at tt (a scratch copy under `signoff sim`, merged netlist, before the dummy), against 0.045 mV, 0.625 % and 0.080 % with a 2 ns maximum step throughout, in 148 s against 530 s. The settling clocks at 20 ns set part of the error, so the bench needs the finer step over its whole run.
 - **The calibration-short bench does not resolve its row at its 20 ns maximum step.** Changes of the extracted netlist that do nothing electrically move the figure by up to 0.2 mV there: on the branch gain's drawn cell at tt it read 0.60 mV, 0.40 mV with 5 fF added between VDD and VSS and 0.57 mV with 3 fF between VREF and VDD, and reltol = 1e-5 did not settle it. With a 2 ns maximum step it settles, at 6.5 to 10 minutes of one core a corner instead of 2.3, and the drawn cell of main then reads 0.41, 0.33 and 0.41 mV at tt, ss and ff against the 0.064, 0.026 and 0.142 mV of the bench as it is (hand runs of scratch copies of the deck). The row stays met, with about 0.1 mV of margin where CI's readings suggested 0.36. Averaging every P/N coupling onto XP/XN, RPP/RPN and FBP/FBN takes it to about 0.08 mV, so the summing-node asymmetries above set it. The bench still steps at 20 ns.
 - **The clock bench gave no figures under signoff.** Its supply-current window ended after the last time point, which signoff refuses. The transient now runs to 33 us.
 - **The unresolved-comparison bench gave no figures under signoff.** Its crossing measures find nothing when D does not move, which is the expected case, and signoff voids a run on a failed measure. The bench lists them in may_fail.

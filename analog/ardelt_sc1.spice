@@ -1,9 +1,15 @@
-.subckt ardelt_sc1 VINP VINN VREF XP XN FBP FBN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB D DB CAL RST VDD VSS
+.subckt ardelt_sc1 VINP VINN VREF XP XN FBP FBN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB D DB CAL GCAL GSEL RST VDD VSS
 
 * LOCAL CONTROL
 * calibration select
 XMcali CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMcalp CALB CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* gain frame and its even cycles
+XMgci GCALB GCAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMgcp GCALB GCAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMgsi GSELB GSEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMgsp GSELB GSEL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * VINP sampling, PH1D and not CAL
 XMsnp1 SIGB PH1D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -45,14 +51,36 @@ XMrnn2 RSM RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMrip RS RSB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMrin RS RSB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
+* INPUT DISCONNECT
+* Open through the gain frame. They switch only at frame edges, away from the plates, so they
+* are wide for low series resistance at mid-rail.
+XMi1n VINP GCALB VMP VSS sg13_lv_nmos w=1u l=0.13u
+XMi1p VINP GCAL VMP VDD sg13_lv_pmos w=2u l=0.13u
+XMi2n VINN GCALB VMN VSS sg13_lv_nmos w=1u l=0.13u
+XMi2p VINN GCAL VMN VDD sg13_lv_pmos w=2u l=0.13u
+
+* GAIN REFERENCE
+* Behind the sampling switches, so PH1D of the sampling switches times it as it times the input.
+* Even cycles: VREF on the VINP side, VSS on the VINN side.
+XMref1n VREF GSEL VMP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMref1p VREF GSELB VMP VDD sg13_lv_pmos w=1u l=0.13u
+* VSS passes an NMOS alone
+XMref2n VSS GSEL VMN VSS sg13_lv_nmos w=0.5u l=0.13u
+* Dummy of XMref1p, held off, so that VMN carries the same junction as VMP and the sampling
+* switches' charge splits alike on both sides.
+XMref2d VMN VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
+* Odd cycles: both sides shorted, so PH1D shorts the left plates at about 0.25 V.
+XModd1n VMP GCAL VMO VSS sg13_lv_nmos w=0.5u l=0.13u
+XModd2n VMO GSELB VMN VSS sg13_lv_nmos w=0.5u l=0.13u
+
 * INPUT SAMPLING, LEFT PLATES
 * 50 kohm source sets the time constant, so these stay small for low charge injection
-XMs1n VINP SIG LSP VSS sg13_lv_nmos w=0.5u l=0.13u
-XMs1p VINP SIGB LSP VDD sg13_lv_pmos w=1u l=0.13u
-XMk1n VINN SHT LSP VSS sg13_lv_nmos w=0.5u l=0.13u
-XMk1p VINN SHTB LSP VDD sg13_lv_pmos w=1u l=0.13u
-XMs2n VINN PH1D LSN VSS sg13_lv_nmos w=0.5u l=0.13u
-XMs2p VINN PH1DB LSN VDD sg13_lv_pmos w=1u l=0.13u
+XMs1n VMP SIG LSP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMs1p VMP SIGB LSP VDD sg13_lv_pmos w=1u l=0.13u
+XMk1n VMN SHT LSP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMk1p VMN SHTB LSP VDD sg13_lv_pmos w=1u l=0.13u
+XMs2n VMN PH1D LSN VSS sg13_lv_nmos w=0.5u l=0.13u
+XMs2p VMN PH1DB LSN VDD sg13_lv_pmos w=1u l=0.13u
 
 * left plates shorted in PH2D
 XMt1n LSP PH2D LSN VSS sg13_lv_nmos w=0.5u l=0.13u

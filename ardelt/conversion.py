@@ -57,3 +57,53 @@ def average_power(energy_start, energy_end, time_start, time_end):
     if not time_end > time_start:
         raise ValueError("the power window is empty or reversed")
     return (energy_end - energy_start) / (time_end - time_start)
+
+
+# GAIN CALIBRATION
+# The logic's integer arithmetic, bit for bit: K = round(2048 2^16 / (q_gain - q_cal)) within the
+# window, and CODE = ((q - q_cal) K + 2^15) >> 16.
+
+GAIN_TARGET = 2048          # q_gain - q_cal of the ideal loop for the gain frame's pattern
+GAIN_WINDOW = 128
+GAIN_SHIFT = 16
+UNITY_GAIN = 1 << GAIN_SHIFT
+
+
+def _integer(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} is not an integer: {value!r}")
+    return int(value)
+
+
+def rounded_quotient(numerator, divisor):
+    """numerator / divisor to the nearest integer, halves up."""
+    numerator = _integer(numerator, "the numerator")
+    divisor = _integer(divisor, "the divisor")
+    if divisor <= 0:
+        raise ValueError(f"the divisor is {divisor}, not positive")
+    return (numerator + divisor // 2) // divisor
+
+
+def gain_accepted(difference):
+    return abs(_integer(difference, "q_gain - q_cal") - GAIN_TARGET) <= GAIN_WINDOW
+
+
+def gain_word(difference):
+    """K and whether it was accepted, from q_gain - q_cal; outside the window K stays unity."""
+    if not gain_accepted(difference):
+        return UNITY_GAIN, False
+    return rounded_quotient(GAIN_TARGET << GAIN_SHIFT, difference), True
+
+
+# the words at the window's edges, 2176 and 1920
+WORD_RANGE = (gain_word(GAIN_TARGET + GAIN_WINDOW)[0], gain_word(GAIN_TARGET - GAIN_WINDOW)[0])
+
+
+def gain_corrected(q, q_cal, word):
+    """CODE from a frame's q; the shift is arithmetic, so halves round up for either sign."""
+    q = _integer(q, "q")
+    q_cal = _integer(q_cal, "q_cal")
+    word = _integer(word, "K")
+    if word != UNITY_GAIN and not WORD_RANGE[0] <= word <= WORD_RANGE[1]:
+        raise ValueError(f"K = {word} is not a word that the gain frame can give")
+    return ((q - q_cal) * word + (1 << (GAIN_SHIFT - 1))) >> GAIN_SHIFT

@@ -9,6 +9,8 @@ import time
 import traceback
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -18,18 +20,20 @@ from characterise import characterise  # noqa: E402
 
 PERIOD = 7.8125e-6
 RAMP = 100e-6
-STOP = float(os.environ.get("ARDELT_STOP", 4.45e-3))
+# eight clocks past the last READY at ss (first code 2.215 ms plus three frames of 1.0078 ms)
+STOP = float(os.environ.get("ARDELT_STOP", 5.30e-3))
 STEP = 10e-9
 
 
 class Solver:
     """Time-step settings: one set through the supply ramp, another from SWITCH to the end."""
 
-    def __init__(self, ramp, run, switch=120e-6, maxstep=1e-6):
+    def __init__(self, ramp, run, switch=120e-6, maxstep=1e-6, trtol=1):
         self.ramp = ramp
         self.run = run
         self.switch = switch
         self.maxstep = maxstep
+        self.trtol = trtol
 
 
 # Gear with tight charge control through the supply ramp, where looser settings stopped, then
@@ -38,12 +42,14 @@ SOLVER = Solver(ramp="method=gear reltol=1e-3 chgtol=1e-16",
                 run="method=gear reltol=2e-3 chgtol=1e-15")
 INPUTS = [0.0, 0.4, -0.4]
 CALIBRATION_INPUT = 0.4
+GAIN_INPUT = -0.4
 TOLERANCE = 0.05
+CODE_NAMES = ["code_zero", "code_plus", "code_minus"]
 CODE_NODES = [f"code_{bit}" for bit in range(conversion.CODE_BITS)]
-LOGIC_NODES = ["xadc.ckl_digital", "xadc.d_digital", "xadc.rst_digital", "xadc.cal_digital", "ready",
-               "xadc.bias_ok_digital"]
+LOGIC_NODES = ["xadc.ckl_digital", "xadc.d_digital", "xadc.rst_digital", "xadc.cal_digital",
+               "xadc.gcal_digital", "xadc.gsel_digital", "ready", "gain_ok", "xadc.bias_ok_digital"]
 
-DECK = """ardelt whole converter: supply ramp, calibration at +0.4 V, conversions at 0, +0.4 and -0.4 V
+DECK = """ardelt whole converter: supply ramp, offset frame at +0.4 V, conversion at 0 V, gain frame at -0.4 V, conversions at +0.4 and -0.4 V
 .include {header}
 .include {netlist}
 .include {root}/analog/ardelt.spice
@@ -60,9 +66,13 @@ Rclock clock_source clock_drive 1k
 Xclockdriver clk clock_drive vdd 0 sg13g2_inv_1
 
 * INPUT SEQUENCE
-* +0.4 V from the ramp to the end of calibration, so that a short that leaks VINP shows in every code;
-* then 0, +0.4 and -0.4 V, one a frame, counted by reset clocks after calibration.
-* Smooth steps keep the bench's switching continuous for the time-step control.
+* +0.4 V from the ramp to the end of the offset frame, so that a short that leaks VINP shows in every code.
+* After it the frames are counted by reset clocks: 0 V in the first, +0.4 and -0.4 V in the third
+* and fourth. GCAL marks the second, the gain frame, at -0.4 V, so that a leak of the input into
+* it shows in every later code.
+* Smooth steps keep the bench's switching continuous for the time-step control. Each count step
+* lands a quarter into its reset clock, in PH2 and long before that clock's PH1 samples the input;
+* at a tenth, the next step's tail left 36 uV on the input.
 .func smooth(x) {{0.5*(1 + tanh(x/0.02))}}
 Bcalibrated 0 calibrated I = smooth(v(xadc.cal) - 0.5)
 Ccalibrated calibrated 0 1
@@ -70,14 +80,15 @@ Rcalibrated calibrated 0 1T
 Bframes 0 frames I = {rate}*smooth(1e4*v(calibrated) - 0.5)*smooth(0.5 - v(xadc.cal))*smooth(v(xadc.rst) - 0.5)
 Cframes frames 0 1
 Rframes frames 0 1T
-Bdifference difference 0 V = {calibration} + smooth(1e4*v(calibrated) - 0.5)*smooth(0.5 - v(xadc.cal))*({first} - {calibration} + ({second} - {first})*smooth(v(frames) - 1.1) + ({third} - {second})*smooth(v(frames) - 2.1))
+Bconversion conversion 0 V = {first} + ({second} - {first})*smooth(v(frames) - 2.25) + ({third} - {second})*smooth(v(frames) - 3.25)
+Bdifference difference 0 V = {calibration} + smooth(1e4*v(calibrated) - 0.5)*smooth(0.5 - v(xadc.cal))*(v(conversion) - {calibration} + ({gain} - v(conversion))*smooth(v(xadc.gcal) - 0.5))
 Bpositive positive_source 0 V = 0.6 + v(difference)/2
 Bnegative negative_source 0 V = 0.6 - v(difference)/2
 Rpositive positive_source vinp 50k
 Rnegative negative_source vinn 50k
 
 * CONVERTER
-Xadc vinp vinn vref clk ready {codes} vdd 0 ardelt
+Xadc vinp vinn vref clk ready gain_ok {codes} vdd 0 ardelt
 
 * READY MONITOR
 Aready [ready] [ready_monitor] ready_bridge
@@ -89,8 +100,10 @@ Aready [ready] [ready_monitor] ready_bridge
 .tran {step} {stop} {start} {maxstep}
 
 .control
-* trtol 1, the XSPICE default, stated: at 7 the Newton iterations left the rails at most clock edges
-set xtrtol=1
+* ngspice sets trtol to 1 in a deck with XSPICE devices unless xtrtol is set. At 7 the Newton
+* iterations left the rails at most clock edges, and with 7 after the ramp three of six whole runs
+* stopped with a time step too small.
+set xtrtol={trtol}
 save {saved}
 stop when time > {switch}
 run
@@ -99,9 +112,11 @@ option {run_solver}
 resume
 {state_print}
 * a failed meas keeps these values, which the script takes for missing
+* READY rises at the ends of the first, third and fourth frames after the offset frame, so the
+* second and third READY bound the last conversion frame.
 let ready2 = -1
 let ready3 = -1
-let frame_energy = 0
+let frame_energy = -1
 meas tran ready2 when v(ready_monitor)=0.5 rise=2
 meas tran ready3 when v(ready_monitor)=0.5 rise=3
 let supply_power = -v(vdd)*i(Vsupply)
@@ -131,10 +146,10 @@ def write_deck(environment, folder, stop=STOP, solver=SOLVER, states=False, name
     deck = DECK.format(
         header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
         root=ROOT, ramp=RAMP, half=PERIOD / 2 - 2e-9, period=PERIOD,
-        rate=1 / PERIOD, calibration=CALIBRATION_INPUT, first=INPUTS[0], second=INPUTS[1],
-        third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
+        rate=1 / PERIOD, calibration=CALIBRATION_INPUT, gain=GAIN_INPUT, first=INPUTS[0],
+        second=INPUTS[1], third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
         step=STEP, stop=stop, maxstep=solver.maxstep, ramp_solver=solver.ramp,
-        run_solver=solver.run, switch=solver.switch, saved=saved, start=start,
+        run_solver=solver.run, trtol=solver.trtol, switch=solver.switch, saved=saved, start=start,
         state_print=state_print)
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
@@ -143,54 +158,115 @@ def write_deck(environment, folder, stop=STOP, solver=SOLVER, states=False, name
 
 # FRAMES
 
-def frame_bits(changes, start):
-    """The 128 decisions that the logic samples on the CKL edges after start."""
+def frame(changes, start):
+    """The 128 decisions of the frame that starts at start, and the CKL edge that ends it."""
     edges = spice.rising_edges(changes["xadc.ckl_digital"])
-    following = edges[edges > start + PERIOD / 4][:conversion.CYCLES]
-    if len(following) < conversion.CYCLES:
-        raise spice.SimulationError("the run ends inside a frame")
-    return [spice.level_at(changes["xadc.d_digital"], edge - 1e-12) for edge in following]
+    following = edges[edges > start + PERIOD / 4][:conversion.CYCLES + 1]
+    if len(following) <= conversion.CYCLES:
+        raise spice.SimulationError(f"the run ends inside the frame that starts at {start:g} s")
+    bits = [spice.level_at(changes["xadc.d_digital"], edge - 1e-12) for edge in following[:-1]]
+    return bits, following[-1]
+
+
+def single_start(changes, node, name):
+    starts = spice.rising_edges(changes[node])
+    if len(starts) != 1:
+        raise spice.SimulationError(f"the {name} started {len(starts)} times, not once")
+    return starts[0]
+
+
+def gain_error(code_plus, code_minus, vref):
+    """Step from the -0.4 V to the +0.4 V code against the applied step, in percent."""
+    return 100 * (conversion.code_volts(code_plus - code_minus, vref) / (INPUTS[1] - INPUTS[2]) - 1)
+
+
+def power_window(figures, ready_times):
+    """The ngspice window from the second to the third READY, if it is the last conversion frame."""
+    start, end = figures.get("ready2_s", -1), figures.get("ready3_s", -1)
+    if len(ready_times) != len(INPUTS) or figures.get("frame_energy_j", -1) <= 0:
+        return None
+    if abs(start - ready_times[1]) > PERIOD / 4 or abs(end - ready_times[2]) > PERIOD / 4:
+        return None
+    return start, end
 
 
 def measure(log, vref):
     changes = spice.parse_eprint(log, LOGIC_NODES + CODE_NODES)
     figures = spice.parse_figures(log)
 
-    calibration_start = spice.rising_edges(changes["xadc.cal_digital"])
-    if len(calibration_start) != 1:
-        raise spice.SimulationError("the calibration frame did not start exactly once")
-    calibration_code = conversion.signed_code(frame_bits(changes, calibration_start[0]))
+    # OFFSET AND GAIN FRAMES
+    offset_start = single_start(changes, "xadc.cal_digital", "offset frame")
+    gain_start = single_start(changes, "xadc.gcal_digital", "gain frame")
+    if gain_start < offset_start:
+        raise spice.SimulationError("the gain frame came before the offset frame")
+    offset_bits, _ = frame(changes, offset_start)
+    calibration_code = conversion.signed_code(offset_bits)
+    gain_bits, gain_end = frame(changes, gain_start)
+    difference = conversion.signed_code(gain_bits) - calibration_code
+    word, _ = conversion.gain_word(difference)
 
-    frame_starts = spice.rising_edges(changes["xadc.rst_digital"])
-    frame_starts = frame_starts[frame_starts > calibration_start[0]]
-    ready_times = spice.rising_edges(changes["ready"])[:len(INPUTS)]
+    # CONVERSION FRAMES
+    # Every reset clock after the offset frame starts a frame; the one under GCAL is the gain frame.
+    starts = spice.rising_edges(changes["xadc.rst_digital"])
+    starts = starts[(starts > offset_start + PERIOD / 4) & (np.abs(starts - gain_start) > PERIOD / 4)]
+    if len(starts) < len(INPUTS):
+        raise spice.SimulationError(f"the run holds {len(starts)} conversion frames, not {len(INPUTS)}")
+    all_ready = spice.rising_edges(changes["ready"])
 
-    codes = []
+    # EXPECTED CODES
+    # K applies from the first frame after the gain frame; a frame without READY counts as a mismatch.
+    codes = {}
+    gain_flags = {}
+    ready_times = []
+    ends = []
     mismatches = 0
-    for ready, start in zip(ready_times, frame_starts):
-        levels = [spice.level_at(changes[node], ready + PERIOD / 4) for node in CODE_NODES]
-        code = conversion.code_from_bits(levels)
-        codes.append(code)
-        expected = conversion.signed_code(frame_bits(changes, start)) - calibration_code
-        mismatches += int(code != expected)
+    for index, start in enumerate(starts[:len(INPUTS)]):
+        bits, end = frame(changes, start)
+        ends.append(end)
+        in_effect = word if start > gain_end - PERIOD / 4 else conversion.UNITY_GAIN
+        expected = conversion.gain_corrected(conversion.signed_code(bits), calibration_code, in_effect)
+        ready = all_ready[np.abs(all_ready - end) < PERIOD / 4]
+        if len(ready) != 1:
+            mismatches += 1
+            continue
+        levels = [spice.level_at(changes[node], ready[0] + PERIOD / 4) for node in CODE_NODES]
+        codes[index] = conversion.code_from_bits(levels)
+        gain_flags[index] = spice.level_at(changes["gain_ok"], ready[0] + PERIOD / 4)
+        ready_times.append(ready[0])
+        mismatches += int(codes[index] != expected)
 
-    measured = [conversion.code_volts(code, vref) for code in codes]
-    applied = INPUTS[:len(codes)]
+    # a READY that ends no conversion frame, the offset or gain frame's for one, is a mismatch too
+    stray = [ready for ready in all_ready[all_ready < ends[-1] + PERIOD / 4]
+             if np.min(np.abs(np.array(ends) - ready)) >= PERIOD / 4]
+    mismatches += len(stray)
+
+    # FIGURES
+    measured = {index: conversion.code_volts(code, vref) for index, code in codes.items()}
+    applied = {index: INPUTS[index] for index in codes}
     results = {
-        "conversions_ok": conversion.conversions_within(measured, applied, TOLERANCE) if codes else 0,
+        "conversions_ok": conversion.conversions_within(list(measured.values()), list(applied.values()),
+                                                        TOLERANCE) if codes else 0,
         "decimator_mismatches": mismatches,
         "raw_offset_mv": 1e3 * conversion.code_volts(calibration_code, vref),
+        "gain_difference": difference,
+        "gain_word": word,
     }
-    if codes:
-        results["first_code_ms"] = 1e3 * ready_times[0]
+    if len(all_ready):
+        results["first_code_ms"] = 1e3 * all_ready[0]
+    if 0 in codes:
         results["offset_mv"] = 1e3 * abs(measured[0])
-    for name, code in zip(["code_zero", "code_plus", "code_minus"], codes):
-        results[name] = code
+    for index in codes:
+        results[CODE_NAMES[index]] = codes[index]
+        results[f"gain_ok_{index + 1}"] = gain_flags[index]
     if len(codes) == len(INPUTS):
-        results["transfer_error_mv"] = 1e3 * conversion.worst_error(measured, applied)
-    if figures.get("ready2_s", -1) > 0 and figures.get("ready3_s", -1) > 0:
-        power = conversion.average_power(0, figures["frame_energy_j"], figures["ready2_s"], figures["ready3_s"])
-        results["power_uw"] = 1e6 * power
+        error = 1e3 * conversion.worst_error(list(measured.values()), list(applied.values()))
+        results["transfer_error_mv"] = error
+        results["gain_error_pct"] = gain_error(codes[1], codes[2], vref)
+        # the same three codes, which the project's row holds to 2 mV
+        results["transfer_error_calibrated_mv"] = error
+    window = power_window(figures, ready_times)
+    if window:
+        results["power_uw"] = 1e6 * conversion.average_power(0, figures["frame_energy_j"], *window)
     return results
 
 
@@ -206,7 +282,7 @@ def model_codes(environment, folder):
     parameters = characterise(environment, blocks)
     quiet = dict(parameters, noise_cycle=0.0, noise_frame=0.0)
     vvp = model.compile_model(blocks)
-    return model.steps(vvp, quiet, INPUTS, calibration_input=CALIBRATION_INPUT)
+    return model.steps(vvp, quiet, INPUTS, calibration_input=CALIBRATION_INPUT, gain_input=GAIN_INPUT)
 
 
 def _replay(environment, folder, results):
@@ -317,7 +393,7 @@ def main():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
     # A failed replay leaves model_error_mv unprinted, so only the model agreement row fails.
-    transistors = [results[name] for name in ("code_zero", "code_plus", "code_minus") if name in results]
+    transistors = [results[name] for name in CODE_NAMES if name in results]
     if len(transistors) != len(INPUTS):
         replay.stop()
         return

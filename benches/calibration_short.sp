@@ -39,7 +39,7 @@ Rpositive positive_source vinp 50k
 Rnegative negative_source vinn 50k
 
 * DEVICE UNDER TEST
-Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db cal rst vdd 0 ardelt_integ1
+Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db cal 0 0 rst vdd 0 ardelt_integ1
 
 * NEXT STAGE
 Xload outp outn vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db rst vdd 0 ardelt_sc2

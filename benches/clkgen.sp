@@ -23,7 +23,7 @@ Xdut clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe ckl vdd 0 ardelt_clkgen
 * REAL LOADS
 * The first integrator as the whole converter holds it, reset in each PH1 so that it stays in
 * range with D held; the second network's summing nodes held at VREF, as OTA2 holds them.
-Xload1 vip vin vref o1p o1n o1p o1n ib1 cm1 cm1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 vddintegrator vddintegrator 0 ardelt_integ1
+Xload1 vip vin vref o1p o1n o1p o1n ib1 cm1 cm1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 0 0 vddintegrator vddintegrator 0 ardelt_integ1
 Iib1 ib1 0 200n
 Xload2 vip vin vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 vdd 0 ardelt_sc2
 Vinp vip 0 0.6

@@ -47,7 +47,7 @@ Rinn insrcn inn 10k
 Xdut inp inn strobe rst d db vddcomp 0 ardelt_comp
 
 * REAL LOADS
-Xload1 vip vin vref o1p o1n o1p o1n ib1 cm1 cm1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 rst vdd 0 ardelt_integ1
+Xload1 vip vin vref o1p o1n o1p o1n ib1 cm1 cm1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db 0 0 0 rst vdd 0 ardelt_integ1
 Iib1 ib1 0 pwl(0 0 0.5u 200n)
 Xload2 vref vref vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db rst vdd 0 ardelt_sc2
 Vinp vip 0 pwl(0 0 0.5u 0.6)

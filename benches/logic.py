@@ -47,6 +47,10 @@ def parse_unknown_outputs(log):
     return count(log, "unknown_outputs")
 
 
+def parse_wrong_reset_values(log):
+    return count(log, "wrong_reset_values")
+
+
 # RUNS
 
 def run(command, folder, log):
@@ -92,12 +96,15 @@ def main():
     rtl = Path(args.rtl).resolve()
     try:
         failures = parse_failures(simulate("logic_bench", rtl, folder))
-        unknown_outputs = parse_unknown_outputs(simulate("logic_reset", rtl, folder))
+        reset_log = simulate("logic_reset", rtl, folder)
+        unknown_outputs = parse_unknown_outputs(reset_log)
+        wrong_reset_values = parse_wrong_reset_values(reset_log)
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
+    print(f"wrong_reset_values = {wrong_reset_values}")
     return 0
 
 

@@ -39,7 +39,7 @@ def main():
 
     # TRANSFER
     quiet = dict(parameters, noise_cycle=0.0, noise_frame=0.0)
-    codes = np.array(model.steps(vvp, quiet, list(SWEEP), calibration_input=0.0))
+    codes = np.array(model.corrected_steps(vvp, quiet, list(SWEEP), calibration_input=0.0))
     error = conversion.code_volts(codes, parameters["vref"]) - SWEEP
     np.savetxt(folder / "transfer.csv", np.column_stack([SWEEP, codes, error]),
                delimiter=",", header="input_v,code,error_v", comments="")

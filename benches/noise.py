@@ -42,7 +42,7 @@ Rsrcp srcp vinp 50k
 Rsrcn srcn vinn 50k
 
 * INTEGRATOR WITH ITS NEXT STAGE
-Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db cal rst vdd 0 ardelt_integ1
+Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db cal 0 0 rst vdd 0 ardelt_integ1
 Xload outp outn vref vref vref vref vref ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db rst vdd 0 ardelt_sc2
 
 * BENCH-ONLY DC PATHS

@@ -27,7 +27,7 @@ Rsrcp srcp vinp 50k
 Rsrcn srcn vinn 50k
 
 * DEVICE UNDER TEST
-Xdut vinp vinn vref outp outn fbp fbn ib cms cmc ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db cal rst vdd 0 ardelt_integ1
+Xdut vinp vinn vref outp outn fbp fbn ib cms cmc ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db cal 0 0 rst vdd 0 ardelt_integ1
 
 * NEXT STAGE
 Xload outp outn vref vref vref vref vref ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b d db rst vdd 0 ardelt_sc2

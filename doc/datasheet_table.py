@@ -15,6 +15,11 @@ END = "<!-- END OF ELECTRICAL TABLE -->"
 EXTRACTED = {"adc", "ota1", "noise", "calibration_short", "clkgen", "comp", "comp_unresolved"}
 SOURCE = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic"}
 
+# PROJECT ROWS
+# The project's own rows that the datasheet carries, after the specification's transfer error.
+PROJECT_ROWS = ["gain_error", "transfer_error_calibrated"]
+AFTER = "transfer_error"
+
 
 def source(figure):
     bench = figure.split(".")[0]
@@ -32,6 +37,22 @@ def read_rows(limits_text):
     if not rows:
         raise ValueError("the limits file holds no rows")
     return rows
+
+
+def read_project_rows(config_text, names=PROJECT_ROWS):
+    rows = {row["name"]: row for row in tomllib.loads(config_text).get("spec", [])}
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise ValueError(f"the project configuration lacks the rows {', '.join(missing)}")
+    return [dict(rows[name], project=True) for name in names]
+
+
+def merge_rows(rows, project, after=AFTER):
+    names = [row["name"] for row in rows]
+    if after not in names:
+        raise ValueError(f"the limits file has no row {after} to place the project rows after")
+    place = names.index(after) + 1
+    return rows[:place] + project + rows[place:]
 
 
 def read_values(csv_text):
@@ -54,7 +75,10 @@ def read_values(csv_text):
 # TABLE
 
 def worst(row, entries):
-    """The entry that is worst against the row's limit: largest for a max, smallest for a min."""
+    """The entry that is worst against the row's limit: largest for a max, smallest for a min,
+    and nearest to either limit for both."""
+    if "max" in row and "min" in row:
+        return min(entries, key=lambda entry: min(row["max"] - entry[1], entry[1] - row["min"]))
     if "max" in row:
         return max(entries, key=lambda entry: entry[1])
     if "min" in row:
@@ -81,12 +105,13 @@ def limit(row):
     if "max" in row:
         parts.append(f"≤ {row['max']:g}")
     text = " and ".join(parts) if parts else "reported"
-    return text + (" (stretch)" if row.get("stretch") else "")
+    return text + (" (stretch)" if row.get("stretch") else "") + (" (project)" if row.get("project") else "")
 
 
 def table(rows, values, run):
     lines = [f"Figures from the {run}. Each cell is the worst over the runs at that corner, with its "
-             "mismatch sample or temperature in brackets.", "",
+             "mismatch sample or temperature in brackets. Limits marked project are the project's own, "
+             "beyond the specification.", "",
              "| row | what | limit | unit | tt | ss | ff | source |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -111,10 +136,11 @@ def main():
     parser = argparse.ArgumentParser(description="electrical table of the datasheet from a sign-off run")
     parser.add_argument("--values", type=Path, default=ROOT / "build" / "signoff" / "ardelt" / "spec" / "values.csv")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "ardelt.limits.toml")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "ardelt.toml")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.md")
     parser.add_argument("--run", required=True, help="the run that made the figures, as the table names it")
     arguments = parser.parse_args()
-    rows = read_rows(arguments.limits.read_text())
+    rows = merge_rows(read_rows(arguments.limits.read_text()), read_project_rows(arguments.config.read_text()))
     values = read_values(arguments.values.read_text())
     arguments.datasheet.write_text(fill(arguments.datasheet.read_text(), table(rows, values, arguments.run)))
 

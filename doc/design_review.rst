@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan side by side and working concrete cases by hand. A second reading of the plan and the specification added two cases on the benches. No circuit was simulated in either review. Every fix below is in the design, and no limit was eased.
+The plan was reviewed before design work by reading the specification and the plan side by side and working concrete cases by hand. A second reading of the plan and the specification added two cases on the benches, and a review of the gain calibration, which read the built netlists and logic as well, added cases 13 to 16. No circuit was simulated in either review. Every fix below is in the design, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,23 @@ The plan was reviewed before design work by reading the specification and the pl
      - medium
      - The OTA decks include the reset state and the phase-margin figures take the worst of PH1, PH2 and reset. The reset switches close only in PH1 in this design, so the reset state is PH1 with Ci shorted.
      - ota1 and ota2 benches, rows ota1_phase_margin and ota2_phase_margin
+   * - 13
+     - The five-frame run did not fit CI: a run took 75 to 82 minutes for 4.45 ms, and 5.45 ms with about 45 more devices would take 103 to 113 minutes, with CI past the 120-minute cut.
+     - high
+     - The gain frame goes in only when a five-frame run fits 85 minutes with six at once. The gain frame's switches sit behind the existing sampling switches, so the first switch network gains 13 MOS and a dummy and the top level two kit buffers, and the run stops eight clocks after its last READY (5.30 ms).
+     - each whole-converter run's time in CI; paired runs of the whole-converter deck to 0.6 ms with and without the gain frame's devices (design failures note, Whole-converter bench)
+   * - 14
+     - No check saw the gain correction: the adc bench expected CODE = q − q_cal, and a logic that never applied K, or a GSEL one cycle late, would have passed the 10 mV transfer and 1.5 mV agreement rows.
+     - medium
+     - The adc bench picks frames by CAL and GCAL and computes each expected CODE with the same integer K; a project row holds the gain error to 0.3 %. The logic bench runs the gain frame at input gains of 0.96 and 1.04 of the DAC gain.
+     - adc bench, rows decimator_in_loop and gain_error at tt, ss and ff on both samples; logic bench, row logic_bench, and its fault gsel_late, in which GSEL comes one cycle late
+   * - 15
+     - The frame's accuracy was overstated: quantization of q_gain (2.3 codes), its noise (0.9 code rms) and the left plates' common mode give 0.25 % to 0.45 %, not 0.1 %.
+     - low
+     - The odd cycles short the left plates, so both kinds of cycle keep the same common mode; the plan states 0.25 % to 0.45 %, and project rows hold 0.3 % and 2 mV.
+     - adc bench, rows gain_error and transfer_error_calibrated; gain_frame bench on the drawn integrator, rows gain_frame_reference, gain_frame_offset and gain_frame_ratio, and its fault gain_reference_swapped, in which the VREF switch sits on the VINN side
+   * - 16
+     - K had no range check: a difference below 512 overflows K, zero divides by zero, and a negative one inverts every later code, while GAIN_OK rose anyway.
+     - low
+     - K is accepted only if |q_gain − q_cal − 2048| ≤ 128; otherwise K stays 65536 and GAIN_OK stays low.
+     - logic bench cases with the difference out of the window (input gain 0.90) and with the comparator stuck through the gain frame, row logic_bench

@@ -12,7 +12,7 @@ from ardelt import conversion, spice  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 CONVERSION_RATE = 1 / (129 * 7.8125e-6)
-DIGITAL = ["xadc.bias_ok_digital", "xadc.cal_digital", "xadc.rst_digital", "ready"]
+DIGITAL = ["xadc.bias_ok_digital", "xadc.cal_digital", "xadc.rst_digital", "ready", "xadc.gcal_digital", "gain_ok"]
 
 
 # READERS
@@ -56,13 +56,21 @@ def crossover(frequency, magnitude_db, phase):
 
 
 def power_up(log_text):
-    """Digital levels of the power-up sequence and the first calibrated code from the adc log."""
+    """Digital levels of the power-up sequence from the adc log, and each READY as (time, code, GAIN_OK)."""
     changes = spice.parse_eprint(log_text, DIGITAL + [f"code_{bit}" for bit in range(conversion.CODE_BITS)])
     ready = spice.rising_edges(changes["ready"])
     if len(ready) == 0:
         raise ValueError("READY never rose in the run")
-    levels = [spice.level_at(changes[f"code_{bit}"], ready[0] + 1e-6) for bit in range(conversion.CODE_BITS)]
-    return changes, ready[0], conversion.code_from_bits(levels)
+    conversions = []
+    for time in ready:
+        levels = [spice.level_at(changes[f"code_{bit}"], time + 1e-6) for bit in range(conversion.CODE_BITS)]
+        conversions.append((time, conversion.code_from_bits(levels), spice.level_at(changes["gain_ok"], time + 1e-6)))
+    return changes, conversions
+
+
+def first_gain_corrected(conversions):
+    """The first conversion that READY marked with GAIN_OK high, or None."""
+    return next((entry for entry in conversions if entry[2]), None)
 
 
 # PLOTS
@@ -127,25 +135,34 @@ def supply_voltage(header_text):
 
 def plot_power_up(runs, out, run):
     folder = runs / "adc" / run
-    changes, ready, code = power_up((folder / "adc.log").read_text(errors="replace"))
+    changes, conversions = power_up((folder / "adc.log").read_text(errors="replace"))
     ramp = supply_ramp((folder / "adc.sp").read_text())
     vdd = supply_voltage((folder / "header.spice").read_text())
-    end = ready + 0.3e-3
-    plt, fig, axes = figure((6.0, 4.0))
-    axes.plot([0, 1e3 * ramp, 1e3 * end], [0, vdd, vdd], color="black", label=f"VDD ({vdd:g} V)")
-    for offset, node, label in [(1.5, "xadc.bias_ok_digital", "BIAS_OK"), (3.0, "xadc.cal_digital", "CAL"),
-                                (4.5, "xadc.rst_digital", "RST"), (6.0, "ready", "READY")]:
+    corrected = first_gain_corrected(conversions)
+    marked = [(conversions[0], "first code")]
+    if corrected:
+        marked.append((corrected, "first gain-corrected code"))
+    end = (corrected or conversions[-1])[0] + 0.3e-3
+    plt, fig, axes = figure((6.0, 4.4))
+    axes.plot([0, 1e3 * ramp, 1e3 * end], [0, vdd, vdd], color="black")
+    traces = [(1.5, "xadc.bias_ok_digital", "BIAS_OK"), (3.0, "xadc.cal_digital", "CAL"),
+              (4.5, "xadc.rst_digital", "RST"), (6.0, "ready", "READY"), (7.5, "xadc.gcal_digital", "GCAL"),
+              (9.0, "gain_ok", "GAIN_OK")]
+    for offset, node, _ in traces:
         times, levels = changes[node]
         times = np.append(times, end)
         levels = np.append(levels, levels[-1])
-        axes.step(1e3 * times, offset + 1.2 * levels, where="post", label=label)
-    axes.axvline(1e3 * ready, color="0.5", linestyle="--")
-    axes.annotate(f"first code {code} at {1e3 * ready:.3f} ms", (1e3 * ready, 7.5), ha="right", fontsize=8)
+        axes.step(1e3 * times, offset + 1.2 * levels, where="post")
+    for (time, code, _), words in marked:
+        axes.axvline(1e3 * time, color="0.5", linestyle="--")
+        axes.annotate(f"{words} {code}\nat {1e3 * time:.3f} ms", (1e3 * time - 0.03, 10.6), ha="right", fontsize=7)
     axes.set_xlim(0, 1e3 * end)
-    axes.set_yticks([])
+    axes.set_ylim(-0.2, 11.8)
+    axes.set_yticks([0.6] + [offset + 0.6 for offset, _, _ in traces],
+                    [f"VDD ({vdd:g} V)"] + [label for _, _, label in traces], fontsize=7)
     axes.set_xlabel("time from the start of the supply ramp (ms)")
-    axes.set_title(f"Power-up to the first calibrated code, transistors ({run.replace('_', ' ')})")
-    axes.legend(loc="upper left", fontsize=7, ncol=5)
+    target = "first gain-corrected code" if corrected else "last code, GAIN_OK low"
+    axes.set_title(f"Power-up to the {target}, transistors ({run.replace('_', ' ')})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "power_up.png", dpi=110)
     plt.close(fig)

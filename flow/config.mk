@@ -12,6 +12,9 @@ export VERILOG_FILES = $(ARDELT_RTL_DIR)/ardelt_seq.sv \
                        $(ARDELT_RTL_DIR)/ardelt_logic.sv
 export SDC_FILE = $(ARDELT_FLOW_DIR)/ardelt_logic.sdc
 
+# The clock period is 7.8 us, so ABC maps for area; the gain multiplier is most of the cells.
+export ABC_AREA = 1
+
 # FLOORPLAN
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6

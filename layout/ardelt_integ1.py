@@ -14,7 +14,7 @@ LAYERS = {
 
 PORTS = ["VINP", "VINN", "VREF", "OUTP", "OUTN", "FBP", "FBN", "IB", "CMS", "CMC",
          "PH1", "PH1B", "PH1D", "PH1DB", "PH2", "PH2B", "PH2D", "PH2DB", "D", "DB",
-         "CAL", "RST", "VDD", "VSS"]
+         "CAL", "GCAL", "GSEL", "RST", "VDD", "VSS"]
 PROBES = ["XP", "XN"]
 
 WIRE = 0.2          # Metal2/3/4 width
@@ -282,8 +282,16 @@ def right_rows():
     rows.append(placed)
 
     # SWITCHES
+    # The gain frame's switches and inverters sit at the far end of the switch rows, where their
+    # nets take the empty tracks of the input pairs: the channels keep their height, and the tracks
+    # and trunks that set the P/N balance keep their places. The 5 um gap clears the reset trunk,
+    # which otherwise couples onto VINP and VMP alone.
+    def frame(row, devices):
+        end = max(x + d.extent()[2] for d, x, _ in row)
+        return row + [(d, x + end + 5.0, y) for d, x, y in in_row(devices)]
+
     # summing-node switches at the spine end, so that XP, XN, RPP and RPN stay short
-    rows.append(in_row([
+    rows.append(frame(in_row([
         tap("Tw0", "ntap1", "VDD", 4),
         pmos("Mz1p", 1, 0.13, ["FBP", "XP"], "RSB"),
         pmos("Mx1p", 4, 0.13, ["XP", "RPP"], "PH2B"),
@@ -292,16 +300,25 @@ def right_rows():
         pmos("Mx2p", 4, 0.13, ["RPN", "XN"], "PH2B"),
         pmos("Mz2p", 1, 0.13, ["XN", "FBN"], "RSB"),
         tap("Tw1", "ntap1", "VDD", 4),
-        pmos("Ms1p", 1, 0.13, ["VINP", "LSP"], "SIGB"),
-        pmos("Mk1p", 1, 0.13, ["VINN", "LSP"], "SHTB"),
+        pmos("Ms1p", 1, 0.13, ["VMP", "LSP"], "SIGB"),
+        pmos("Mk1p", 1, 0.13, ["VMN", "LSP"], "SHTB"),
         pmos("Mt1p", 1, 0.13, ["LSP", "LSN"], "PH2DB"),
-        pmos("Ms2p", 1, 0.13, ["VINN", "LSN"], "PH1DB"),
+        pmos("Ms2p", 1, 0.13, ["VMN", "LSN"], "PH1DB"),
         pmos("Mu1p", 1, 0.13, ["LRP", "LRN"], "PH1DB"),
         pmos("Mr1p", 1, 0.13, ["LRP", "VREF"], "DPB"),
         pmos("Mr2p", 1, 0.13, ["LRN", "VREF"], "DNB"),
         tap("Tw2", "ntap1", "VDD", 4),
+    ]), [
+        tap("Tw3", "ntap1", "VDD", 4),
+        pmos("Mi1p", 2, 0.13, ["VINP", "VMP"], "GCAL"),
+        pmos("Mref1p", 1, 0.13, ["VREF", "VMP"], "GSELB"),
+        pmos("Mi2p", 2, 0.13, ["VMN", "VINN"], "GCAL"),
+        pmos("Mref2d", 1, 0.13, ["VMN", "VDD"], "VDD"),
+        pmos("Mgcp", 0.3, 0.13, ["GCALB", "VDD"], "GCAL"),
+        pmos("Mgsp", 0.3, 0.13, ["GSELB", "VDD"], "GSEL"),
+        tap("Tw4", "ntap1", "VDD", 4),
     ]))
-    rows.append(in_row([
+    rows.append(frame(in_row([
         tap("Tn0", "ptap1", "VSS"),
         nmos("Mz1n", 0.5, 0.13, ["FBP", "XP"], "RS"),
         nmos("Mx1n", 2, 0.13, ["XP", "RPP"], "PH2"),
@@ -310,16 +327,27 @@ def right_rows():
         nmos("Mx2n", 2, 0.13, ["RPN", "XN"], "PH2"),
         nmos("Mz2n", 0.5, 0.13, ["XN", "FBN"], "RS"),
         tap("Tn1", "ptap1", "VSS"),
-        nmos("Ms1n", 0.5, 0.13, ["VINP", "LSP"], "SIG"),
-        nmos("Mk1n", 0.5, 0.13, ["VINN", "LSP"], "SHT"),
+        nmos("Ms1n", 0.5, 0.13, ["VMP", "LSP"], "SIG"),
+        nmos("Mk1n", 0.5, 0.13, ["VMN", "LSP"], "SHT"),
         nmos("Mt1n", 0.5, 0.13, ["LSP", "LSN"], "PH2D"),
-        nmos("Ms2n", 0.5, 0.13, ["VINN", "LSN"], "PH1D"),
+        nmos("Ms2n", 0.5, 0.13, ["VMN", "LSN"], "PH1D"),
         nmos("Mu1n", 0.5, 0.13, ["LRP", "LRN"], "PH1D"),
         nmos("Mr1n", 0.5, 0.13, ["LRP", "VREF"], "DP"),
         nmos("Mg2n", 0.5, 0.13, ["LRP", "VSS"], "DN"),
         nmos("Mg1n", 0.5, 0.13, ["VSS", "LRN"], "DP"),
         nmos("Mr2n", 0.5, 0.13, ["LRN", "VREF"], "DN"),
         tap("Tn2", "ptap1", "VSS"),
+    ]), [
+        tap("Tn3", "ptap1", "VSS"),
+        nmos("Mi1n", 1, 0.13, ["VINP", "VMP"], "GCALB"),
+        nmos("Mref1n", 0.5, 0.13, ["VREF", "VMP"], "GSEL"),
+        nmos("Modd1n", 0.5, 0.13, ["VMP", "VMO"], "GCAL"),
+        nmos("Modd2n", 0.5, 0.13, ["VMO", "VMN"], "GSELB"),
+        nmos("Mref2n", 0.5, 0.13, ["VSS", "VMN"], "GSEL"),
+        nmos("Mi2n", 1, 0.13, ["VMN", "VINN"], "GCALB"),
+        nmos("Mgci", 0.3, 0.13, ["GCALB", "VSS"], "GCAL"),
+        nmos("Mgsi", 0.3, 0.13, ["GSELB", "VSS"], "GSEL"),
+        tap("Tn4", "ptap1", "VSS"),
     ]))
 
     # CMFB SWITCHES
@@ -408,13 +436,16 @@ def row_extent(row):
 # the input side, since a coupling from an output back to an input is a loop of its own that the
 # loop-gain bench does not break.
 TWIN = {"XP": "XN", "RPP": "RPN", "FBP": "FBN", "LSP": "LSN", "LRP": "LRN", "VINP": "VINN",
-        "ZEROP": "ZERON", "FIRSTP": "FIRSTN", "OUTP": "OUTN", "CASP": "CASN",
+        "VMP": "VMN", "ZEROP": "ZERON", "FIRSTP": "FIRSTN", "OUTP": "OUTN", "CASP": "CASN",
         "FLYOUTP": "FLYOUTN", "FLYSENSEP": "FLYSENSEN"}
 TWIN.update({n: p for p, n in list(TWIN.items())})
 GAINS = ["ZEROP", "FIRSTP", "OUTP"]
-QUIET = ["LSP", "LRP", "VINP", "CASP", "FLYOUTP", "FLYSENSEP"]
+QUIET = ["LSP", "LRP", "VMP", "CASP", "FLYOUTP", "FLYSENSEP"]
 INPUTS = ["XP", "RPP", "FBP"]
 SIGNAL = {n for p in GAINS + INPUTS for n in (p, TWIN[p])}
+PLATES = {"LSP", "LSN", "VMP", "VMN"}
+# gain-frame nets, on empty tracks
+FRAME = ["VINP", "VINN", "GCAL", "GCALB", "GSEL", "GSELB", "VMO"]
 # empty tracks before a pair, where not two: a pair meets the next one on one side only, and
 # the feedback nodes keep further from the summing nodes, since their coupling adds to Ci1
 GAP = {"RPP": 6, "FBP": 8}
@@ -457,10 +488,27 @@ placed = []         # (dev, x, y) absolute
 wells = []          # (net, x1, y1, x2, y2)
 
 
+def fill(slots, nets):
+    """Put nets on empty tracks, longest empty run first, one track in from its ends."""
+    runs, start = [], None
+    for i, net in enumerate(slots + ["end"]):
+        if net is None and start is None:
+            start = i
+        elif net is not None and start is not None:
+            runs.append((start, i))
+            start = None
+    free = [i for a, b in sorted(runs, key=lambda r: r[0] - r[1]) for i in range(a + 1, b - 1)]
+    assert len(free) >= len(nets), ("no empty tracks", nets)
+    for i, net in zip(free, nets):
+        slots[i] = net
+    return slots
+
+
 def place(rows, side, x0):
     cursor = 0.0
     for row in rows:
-        slots = arrange({p[2] for dev, _, _ in row for p in dev.pins})
+        nets = {p[2] for dev, _, _ in row for p in dev.pins}
+        slots = fill(arrange(nets - set(FRAME)), [n for n in FRAME if n in nets])
         height = len(slots) * PITCH + 0.3
         tracks = {net: cursor + height - 0.4 - i * PITCH for i, net in enumerate(slots) if net}
         low, high = row_extent(row)
@@ -504,12 +552,26 @@ place(rrows, "R", right_x - min(d.extent()[0] + x for row in rrows for d, x, _ i
 # LOCAL TRUNKS
 # at the middle of each net's pins, moved aside from other trunks and from capacitor drops
 trunk_x = {}        # (side, net): x
-# signal-path trunks keep 3 um from each other
-taken = []          # (x, y1, y2, signal path)
+# Signal-path trunks keep 3 um from each other. The input nets reach the plates through a
+# 50 kohm source, so an edge coupled onto one of them is sampled: their trunks keep 3 um from
+# every trunk that switches on a phase edge.
+EDGES = {"PH1", "PH1B", "PH1D", "PH1DB", "PH2", "PH2B", "PH2D", "PH2DB", "RS", "RSB",
+         "SIG", "SIGB", "SHT", "SHTB", "DP", "DPB", "DN", "DNB"}
+FEEDS = {"VINP", "VINN", "VMP", "VMN"}
+APART = {("signal", "signal"), ("feed", "edge"), ("edge", "feed")}
+
+
+def kind(net):
+    if net in SIGNAL:
+        return "signal"
+    return "feed" if net in FEEDS else "edge" if net in EDGES else None
+
+
+taken = []          # (x, y1, y2, kind)
 for side, tracks, pins in channels:
     for x, y, net, layer in pins:
         if layer == "m4":
-            taken.append((x, tracks[net] - 1.0, y + 1.0, False))
+            taken.append((x, tracks[net] - 1.0, y + 1.0, None))
 # array trunks in the gaps between columns, each N trunk the mirror image of its P twin; the
 # ground runs under the middle column, where it sees the same bottom plates of both sides
 # (the outer gaps hold a quiet net on the side of the spine)
@@ -522,19 +584,21 @@ for net, (column, offset) in GAPS.items():
 trunk_x["L", "VSS"] = round(middle_x / 0.005) * 0.005
 assert set(local["L"]) <= {s for (_, s) in trunk_x}, local["L"]
 for side in ("R",):
-    for net in sorted(local[side], key=lambda n: -sum(n in t for _, t, _ in channels)):
+    # the gain frame's nets last, at the far end of the rows
+    late = set(FRAME) | {"VMP", "VMN"}
+    for net in sorted(local[side], key=lambda n: (n in late, -sum(n in t for _, t, _ in channels))):
         xs = sorted(x for sd, tracks, pins in channels if sd == side for x, _, n, _ in pins if n == net)
         ys = [t[net] for sd, t, _ in channels if sd == side and net in t]
         y1, y2 = min(ys) - 0.5, max(ys) + 0.5
         middle = round(xs[len(xs) // 2] / 0.005) * 0.005
-        signal = net in SIGNAL
+        apart = [3.0 if (kind(net), tk) in APART else PITCH for _, _, _, tk in taken]
         for step in range(800):
             x = middle + (step // 2 + 0.5) * PITCH * (1 if step % 2 else -1)
-            if all(abs(x - tx) >= (3.0 if signal and ts else PITCH) or y2 < ty1 or y1 > ty2
-                   for tx, ty1, ty2, ts in taken):
+            if all(abs(x - tx) >= gap or y2 < ty1 or y1 > ty2
+                   for (tx, ty1, ty2, _), gap in zip(taken, apart)):
                 break
         trunk_x[side, net] = x
-        taken.append((x, y1, y2, signal))
+        taken.append((x, y1, y2, kind(net)))
 
 # the array channel of each shared net nearest to its tracks on the transistor side
 link = {}
@@ -608,17 +672,23 @@ for index, (side, tracks, pins) in enumerate(channels):
     # MIRRORED ENDS
     # Where the devices are mirror images, each track of a pair also covers the mirror image of
     # its twin, so that the P and N tracks pass the same drops; the array is one such channel,
-    # and so are the input pairs of the switch rows.
+    # and so are the input pairs of the switch rows. The plate switches are not mirror images,
+    # so each plate track there spans its twin's pins as well.
+    joined = set()
     if side == "L":
         centre, mirrored = middle_x, set(ends)
     else:
         mirrored = {n for n in ends if n in SIGNAL and TWIN[n] in ends} - set(GAINS) - {TWIN[n] for n in GAINS}
         xs = [x for x, _, n, _ in pins if n in mirrored]
         centre = (min(xs) + max(xs)) / 2 if xs else 0.0
+        joined = {n for n in ends if n in PLATES and TWIN[n] in ends}
     for net, (x1, x2) in ends.items():
         if net in mirrored:
             a, b = ends.get(TWIN.get(net), ends[net])
             x1, x2 = min(x1, 2 * centre - b), max(x2, 2 * centre - a)
+        if net in joined:
+            a, b = ends[TWIN[net]]
+            x1, x2 = min(x1, a), max(x2, b)
         box("m3", x1, tracks[net] - WIRE / 2, x2, tracks[net] + WIRE / 2)
 
 # GROUND STRAP

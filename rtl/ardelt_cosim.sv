@@ -2,11 +2,14 @@
 `timescale 1ns / 1ps
 module ardelt_cosim (
     input  logic [2:0] inputs,     // {ckl, bias_ok, d}
-    output logic [18:0] outputs    // {rst, cal, ready, code}
+    output logic [21:0] outputs    // {rst, cal, gcal, gsel, gain_ok, ready, code}
 );
 
     logic rst;
     logic cal;
+    logic gcal;
+    logic gsel;
+    logic gain_ok;
     logic ready;
     logic signed [15:0] code;
 
@@ -16,11 +19,14 @@ module ardelt_cosim (
         .d(inputs[0]),
         .rst(rst),
         .cal(cal),
+        .gcal(gcal),
+        .gsel(gsel),
+        .gain_ok(gain_ok),
         .ready(ready),
         .code(code)
     );
 
-    assign outputs = {rst, cal, ready, code};
+    assign outputs = {rst, cal, gcal, gsel, gain_ok, ready, code};
 
     // PROGRESS
     // The whole-converter run takes many minutes, so the wrapper reports simulated time on standard error.

@@ -6,6 +6,9 @@ module ardelt_logic (
     input  logic d,
     output logic rst,
     output logic cal,
+    output logic gcal,
+    output logic gsel,
+    output logic gain_ok,
     output logic ready,
     output logic signed [15:0] code
 );
@@ -20,6 +23,8 @@ module ardelt_logic (
         .reset_n(reset_n),
         .rst(rst),
         .cal(cal),
+        .gcal(gcal),
+        .gsel(gsel),
         .sample(sample),
         .frame_end(frame_end)
     );
@@ -31,8 +36,10 @@ module ardelt_logic (
         .sample(sample),
         .frame_end(frame_end),
         .cal(cal),
+        .gcal(gcal),
         .code(code),
-        .ready(ready)
+        .ready(ready),
+        .gain_ok(gain_ok)
     );
 
 endmodule

@@ -4,6 +4,8 @@ module ardelt_model (
     input  logic ckl,
     input  logic rst,
     input  logic cal,
+    input  logic gcal,
+    input  logic gsel,
     input  real  vin,      // VINP - VINN
     output logic d
 );
@@ -65,9 +67,10 @@ module ardelt_model (
     initial d = 1'b1;
 
     // PH1: SAMPLE AND COMPARE
-    // CKL is low in PH1. The calibration short leaves only the noise on Cs1.
+    // CKL is low in PH1. The calibration short leaves only the noise on Cs1; in the gain frame the input is
+    // disconnected and Cs1 takes VREF in the cycles that GSEL marks and nothing in the others.
     always @(negedge ckl) begin
-        sampled = (cal ? 0.0 : vin) + noise_cycle * gaussian();
+        sampled = (gcal ? (gsel ? vref : 0.0) : (cal ? 0.0 : vin)) + noise_cycle * gaussian();
         held = x1;
         d <= rst ? 1'b1 : (x2 + comparator_offset > 0.0);
     end

@@ -111,3 +111,91 @@ def test_garbled_values_raise(text):
 def test_limits_without_rows_raise():
     with pytest.raises(ValueError):
         datasheet_table.read_rows("kind = 'models'\n")
+
+
+# PROJECT ROWS
+
+LIMITS_WITH_TRANSFER = LIMITS + """
+[[spec]]
+name = "transfer_error"
+figure = "adc.transfer_error_mv"
+max = 10
+unit = "mV"
+about = "worst error"
+"""
+
+CONFIG = """
+[[bench]]
+name = "adc"
+command = "python3 benches/adc.py"
+
+[[spec]]
+name = "decimator_in_loop"
+figure = "adc.decimator_mismatches"
+max = 0
+
+[[spec]]
+name = "gain_error"
+figure = "adc.gain_error_pct"
+min = -0.3
+max = 0.3
+unit = "%"
+about = "signed gain error"
+
+[[spec]]
+name = "transfer_error_calibrated"
+figure = "adc.transfer_error_calibrated_mv"
+max = 2
+unit = "mV"
+about = "worst error after gain calibration"
+"""
+
+PROJECT_VALUES = VALUES + """gain_error,tt sample 1,-0.25,%,schematic
+gain_error,tt sample 2,0.1,%,schematic
+gain_error,ss sample 1,0.12,%,schematic
+gain_error,ss sample 2,-0.28,%,schematic
+gain_error,ff sample 1,0.28,%,schematic
+gain_error,ff sample 2,-0.1,%,schematic
+transfer_error_calibrated,tt sample 1,0.7,mV,schematic
+transfer_error_calibrated,tt sample 2,1.1,mV,schematic
+"""
+
+
+def project_table():
+    rows = datasheet_table.merge_rows(datasheet_table.read_rows(LIMITS_WITH_TRANSFER),
+                                      datasheet_table.read_project_rows(CONFIG))
+    return datasheet_table.table(rows, datasheet_table.read_values(PROJECT_VALUES), "test run")
+
+
+def test_project_rows_follow_the_transfer_error():
+    names = [line.split("|")[1].strip() for line in project_table().splitlines() if line.startswith("| ")]
+    assert names[-3:] == ["transfer_error", "gain_error", "transfer_error_calibrated"]
+    assert "decimator_in_loop" not in names
+
+
+def test_project_rows_are_marked_and_filled():
+    rows = {line.split("|")[1].strip(): line for line in project_table().splitlines() if line.startswith("| ")}
+    assert "≥ -0.3 and ≤ 0.3 (project)" in rows["gain_error"]
+    assert "≤ 2 (project)" in rows["transfer_error_calibrated"]
+    assert "1.1 (sample 2)" in rows["transfer_error_calibrated"]
+    assert "(project)" not in rows["transfer_error"]
+    assert "extracted integrator 1" in rows["gain_error"]
+
+
+def test_worst_of_a_two_sided_row_is_the_nearest_to_either_limit_in_either_order():
+    cells = [cell.strip() for cell in
+             next(line for line in project_table().splitlines() if line.startswith("| gain_error ")).split("|")]
+    tt, ss, ff = cells[5:8]
+    assert tt == "-0.25 (sample 1)"
+    assert ss == "-0.28 (sample 2)"
+    assert ff == "0.28 (sample 1)"
+
+
+def test_missing_project_row_raises():
+    with pytest.raises(ValueError):
+        datasheet_table.read_project_rows(CONFIG.replace('name = "gain_error"', 'name = "gain"'))
+
+
+def test_limits_without_the_transfer_error_raise():
+    with pytest.raises(ValueError):
+        datasheet_table.merge_rows(datasheet_table.read_rows(LIMITS), datasheet_table.read_project_rows(CONFIG))

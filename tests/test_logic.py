@@ -76,17 +76,30 @@ def test_unknown_outputs_known_count():
     assert logic.parse_unknown_outputs(log) == 17
 
 
-@pytest.mark.parametrize("log", ["unknown_outputs = 0\nunknown_outputs = 5\n",
-                                 "unknown_outputs = 5\nunknown_outputs = 0\n"])
-def test_unknown_outputs_two_counts(log):
-    with pytest.raises(logic.BenchError):
-        logic.parse_unknown_outputs(log)
+RESET_LOG = "clock edges 2035, bits checked 89540, READY pulses 3, gain frames 2\nwrong_reset_values = 4\nunknown_outputs = 0\n"
 
 
-@pytest.mark.parametrize("log", ["", "clock edges 1519\n", "unknown_outputs = x\n", "unknown_outputs = 1.5\n"])
-def test_unknown_outputs_missing_or_garbled(log):
-    with pytest.raises(logic.BenchError):
-        logic.parse_unknown_outputs(log)
+def test_wrong_reset_values_known_count():
+    assert logic.parse_wrong_reset_values(RESET_LOG) == 4
+    assert logic.parse_unknown_outputs(RESET_LOG) == 0
+
+
+COUNTS = [("unknown_outputs", logic.parse_unknown_outputs),
+          ("wrong_reset_values", logic.parse_wrong_reset_values)]
+
+
+@pytest.mark.parametrize("name, parse", COUNTS)
+def test_two_counts_in_both_orders(name, parse):
+    for log in [f"{name} = 0\n{name} = 5\n", f"{name} = 5\n{name} = 0\n"]:
+        with pytest.raises(logic.BenchError):
+            parse(log)
+
+
+@pytest.mark.parametrize("name, parse", COUNTS)
+def test_count_missing_or_garbled(name, parse):
+    for log in ["", "clock edges 1519\n", f"{name} = x\n", f"{name} = 1.5\n", f"{name} = \n", f"{name} = -3\n"]:
+        with pytest.raises(logic.BenchError):
+            parse(log)
 
 
 # BENCHES
@@ -100,7 +113,7 @@ def test_time_out_raises(tmp_path, monkeypatch):
 def test_real_rtl(tmp_path):
     result = run_logic(tmp_path / "run")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"failures": 0, "unknown_outputs": 0}
+    assert figures(result.stdout) == {"failures": 0, "unknown_outputs": 0, "wrong_reset_values": 0}
 
 
 def test_broken_rtl_prints_no_figure(tmp_path):

@@ -21,8 +21,52 @@ def ideal_code(volts):
 
 def test_ideal_model_matches_the_ideal_loop(vvp):
     inputs = [0.1, -0.2371, 0.3999, -0.4123]
-    codes = model.steps(vvp, model.IDEAL, inputs, calibration_input=0.4)
+    codes = model.steps(vvp, model.IDEAL, inputs, calibration_input=0.4, gain_input=-0.4)
     assert codes == [ideal_code(value) for value in inputs]
+
+
+def test_gain_frame_ignores_the_input(vvp):
+    low = dict(model.IDEAL, a1_input=model.IDEAL["a1_input"] * 0.97)
+    inputs = [0.2, 0.3, -0.3]
+    assert model.steps(vvp, low, inputs, gain_input=0.4) == model.steps(vvp, low, inputs, gain_input=-0.4)
+
+
+@pytest.mark.parametrize("gain", [0.96, 1.04])
+def test_gain_frame_corrects_the_codes_after_it(vvp, gain):
+    scaled = dict(model.IDEAL, a1_input=model.IDEAL["a1_input"] * gain)
+    codes = model.steps(vvp, scaled, [0.3, 0.3, -0.3, 0.4])
+    assert codes[0] == pytest.approx(gain * ideal_code(0.3), abs=3)
+    for code, value in zip(codes[1:], [0.3, -0.3, 0.4]):
+        assert code == pytest.approx(ideal_code(value), rel=2e-3)
+
+
+def test_gain_outside_the_window_leaves_the_codes_offset_corrected(vvp):
+    low = dict(model.IDEAL, a1_input=model.IDEAL["a1_input"] * 0.9)
+    codes = model.steps(vvp, low, [0.3, 0.3])
+    assert codes[1] == codes[0] == pytest.approx(0.9 * ideal_code(0.3), abs=3)
+    with pytest.raises(model.ModelError, match="GAIN_OK"):
+        model.corrected_steps(vvp, low, [0.3])
+
+
+def test_corrected_steps_drop_the_conversion_before_the_gain_frame(vvp):
+    high = dict(model.IDEAL, a1_input=model.IDEAL["a1_input"] * 1.04)
+    inputs = [0.3, -0.1]
+    codes = model.corrected_steps(vvp, high, inputs, calibration_input=0.4, gain_input=-0.4)
+    assert codes == model.steps(vvp, high, [0.0] + inputs, calibration_input=0.4, gain_input=-0.4)[1:]
+    assert codes[0] == pytest.approx(ideal_code(0.3), rel=2e-3)
+
+
+def test_sine_starts_after_the_gain_frame_and_is_corrected(vvp):
+    low = dict(model.IDEAL, a1_input=model.IDEAL["a1_input"] * 0.96)
+    record, signal_bin = 64, 1
+    codes = np.array(model.sine(vvp, low, 0.4, signal_bin, record))
+    # a conversion's weights put its centre a third of the way into its frame
+    phase = 2 * np.pi * signal_bin * (np.arange(record) + 1 / 3) / record
+    sine_part = 2 * np.mean(codes * np.sin(phase))
+    cosine_part = 2 * np.mean(codes * np.cos(phase))
+    # the sine starts with the first conversion after the gain frame, so it has no cosine part
+    assert sine_part == pytest.approx(0.4 / 0.5 * 4064, rel=2e-3)
+    assert abs(cosine_part) < 0.01 * sine_part
 
 
 def test_calibration_removes_an_offset(vvp):
@@ -70,9 +114,11 @@ def test_parameter_that_is_not_a_number_raises(vvp):
 
 
 @pytest.mark.parametrize("text", [
-    "code 0 12\ncode 2 13\n",
-    "code 0 12\ncode 1 x\n",
-    "code 0 12\n",
+    "code 0 12 0\ncode 2 13 1\n",
+    "code 0 12 0\ncode 1 x 1\n",
+    "code 0 12 0\ncode 1 13\n",
+    "code 0 12 0\ncode 1 13 2\n",
+    "code 0 12 0\n",
     "",
 ])
 def test_garbled_or_short_output_raises(text):
@@ -81,7 +127,17 @@ def test_garbled_or_short_output_raises(text):
 
 
 def test_codes_in_order():
-    assert model.parse_codes("start\ncode 0 -5\ncode 1 3249\n$finish\n", 2) == [-5, 3249]
+    assert model.parse_codes("start\ncode 0 -5 0\ncode 1 3249 1\n$finish\n", 2) == ([-5, 3249], [0, 1])
+
+
+@pytest.mark.parametrize("gain_ok", [[0, 1, 1], [1, 1, 0], [1, 0, 1]])
+def test_a_code_without_gain_ok_raises(gain_ok):
+    with pytest.raises(model.ModelError, match="GAIN_OK"):
+        model.require_gain_ok(gain_ok)
+
+
+def test_codes_with_gain_ok_pass():
+    model.require_gain_ok([1, 1, 1])
 
 
 # REPLAY IN THE WHOLE-CONVERTER BENCH

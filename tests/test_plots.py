@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 
 import plots  # noqa: E402
+from ardelt import spice  # noqa: E402
 
 
 def write(path, text):
@@ -65,30 +66,56 @@ def test_loop_gain_needs_one_frequency_axis(tmp_path):
 
 
 def eprint_log(ready_rows):
+    """An eprint table of the power-up nodes from rows of (time, READY, code, GAIN_OK)."""
     nodes = plots.DIGITAL + [f"code_{bit}" for bit in range(16)]
     header = "\n".join(nodes)
     rows = []
-    for time, ready, code in ready_rows:
+    for time, ready, code, gain_ok in ready_rows:
         bits = [(code >> bit) & 1 for bit in range(16)]
-        rows.append(f"{time:.9e}    1s    0s    0s    {ready}s    " + "    ".join(f"{bit}s" for bit in bits))
+        rows.append(f"{time:.9e}    1s    0s    0s    {ready}s    0s    {gain_ok}s    "
+                    + "    ".join(f"{bit}s" for bit in bits))
     return "Time or Step\n" + header + "\n\n\n" + "\n".join(rows) + "\n\n"
 
 
-def test_power_up_reads_the_first_code():
-    text = eprint_log([(0.0, 0, 0), (2.2e-3, 1, 3218), (2.21e-3, 0, 3218), (3.2e-3, 1, 65535 - 3221)])
-    changes, ready, code = plots.power_up(text)
-    assert ready == pytest.approx(2.2e-3)
-    assert code == 3218
+FIVE_FRAMES = [(0.0, 0, 0, 0), (2.2e-3, 1, 2, 0), (2.21e-3, 0, 2, 0), (4.2e-3, 1, 3263, 1),
+               (4.21e-3, 0, 3263, 1), (5.2e-3, 1, 65536 - 3255, 1)]
+
+
+def test_power_up_reads_each_code_and_gain_ok():
+    changes, conversions = plots.power_up(eprint_log(FIVE_FRAMES))
+    assert [time for time, _, _ in conversions] == pytest.approx([2.2e-3, 4.2e-3, 5.2e-3])
+    assert [(code, gain_ok) for _, code, gain_ok in conversions] == [(2, 0), (3263, 1), (-3255, 1)]
+    assert plots.first_gain_corrected(conversions)[:2] == pytest.approx((4.2e-3, 3263))
 
 
 def test_power_up_reads_a_negative_code():
-    text = eprint_log([(0.0, 0, 0), (2.2e-3, 1, 65536 - 3222)])
-    assert plots.power_up(text)[2] == -3222
+    assert plots.power_up(eprint_log([(0.0, 0, 0, 0), (2.2e-3, 1, 65536 - 3222, 0)]))[1][0][1] == -3222
+
+
+def test_no_gain_corrected_code_without_gain_ok():
+    rows = [(time, ready, code, 0) for time, ready, code, _ in FIVE_FRAMES]
+    assert plots.first_gain_corrected(plots.power_up(eprint_log(rows))[1]) is None
 
 
 def test_power_up_without_ready_raises():
     with pytest.raises(ValueError):
-        plots.power_up(eprint_log([(0.0, 0, 0), (1e-3, 0, 5)]))
+        plots.power_up(eprint_log([(0.0, 0, 0, 0), (1e-3, 0, 5, 0)]))
+
+
+def test_log_without_gain_ok_raises():
+    text = eprint_log(FIVE_FRAMES).replace("gain_ok\n", "")
+    with pytest.raises(spice.SimulationError):
+        plots.power_up(text)
+
+
+def test_power_up_plot_is_drawn(tmp_path):
+    folder = tmp_path / "adc" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    write(folder / "adc.log", eprint_log(FIVE_FRAMES))
+    write(folder / "adc.sp", "Vsupply vdd 0 pwl(0 0 0.0001 {vdd})\n")
+    write(folder / "header.spice", ".param vdd=1.2\n")
+    plots.plot_power_up(tmp_path, tmp_path, "tt_sample_1")
+    assert (tmp_path / "power_up.png").stat().st_size > 10000
 
 
 def test_supply_ramp_from_the_deck():

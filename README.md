@@ -1,6 +1,6 @@
 # Ardelt
 
-Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 °C) for the housekeeping channel of a power-management chip. It converts a differential input of ±0.4 V around 0.6 V into a signed 16-bit code about 992 times a second. Each conversion resets both integrators, runs 128 cycles of a switched-capacitor loop with a 1-bit quantizer and counts the bit stream with a cascade of two counters. At power-up the converter converts its own shorted input once and subtracts that code from every later code.
+Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 °C) for the housekeeping channel of a power-management chip. It converts a differential input of ±0.4 V around 0.6 V into a signed 16-bit code about 992 times a second. Each conversion resets both integrators, runs 128 cycles of a switched-capacitor loop with a 1-bit quantizer and counts the bit stream with a cascade of two counters. At power-up the converter converts its own shorted input once and subtracts that code from every later code. After the first code it converts a known pattern of VREF through the same input capacitors once, and scales every later code by the ratio of that frame's code to its ideal value, which makes the converter ratiometric to VREF.
 
 ```
                  VREF (0.5 V, also the common-mode reference)
@@ -13,13 +13,15 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC on IHP SG1
  CLK --[ clkgen ]--> PH1 PH1D PH2 PH2D (+ inverses), STROBE                |  logic (d_cosim)  |
                  \--> CKL ------------------------------------------------>|  sequencer        |--> CODE[15:0]
  VDD --[ bias: constant-gm, rppd, start-up ]--> IB1 IB2                    |  decimator        |--> READY
-                 \--> BIAS_OK --------------------------------------------->|                   |
-                                   RST, CAL (to sc1, sc2, latch) <---------+-------------------+
+                 \--> BIAS_OK --------------------------------------------->|  gain divider     |--> GAIN_OK
+                   RST (to sc1, sc2, latch), CAL, GCAL, GSEL (to sc1) <----+-------------------+
 ```
 
 ## Results
 
 Every figure below comes from the CI run of commit fbc6ed3, and each but the comparator's decision at ss (8.30 ns) was the same in the CI run of 483a679 (`.ci/run` in a clean clone with an empty HOME). The first integrator is simulated as extracted from its layout (capacitance only), and every other block as its schematic, with the wire loads of the clock generator, the comparator and the second switch network estimated. The clock and comparator benches load the clock generator with the extracted first integrator, as the whole converter does. Rows marked model come from the real-number model with block parameters characterised at that corner. The whole converter ran on both mismatch samples at tt, ss and ff, and the stability and start-up rows at -40, 27 and 85 °C at each corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner.
+
+These runs simulated Magic's extracted netlist, with each gate finger as a transistor of its own. The benches now simulate it with each device's fingers merged into one instance (`make extracted`, layout/merge_fingers.py), which takes the first integrator from 212 transistors to 109 and leaves every wiring capacitor in place. No CI run has yet given the results below on the merged netlist.
 
 | figure | result | limit | where |
 |---|---|---|---|
@@ -93,7 +95,8 @@ The rule-margin script follows the rules as the datasheet states them. The kit's
 | VREF | in | 0.5 V reference, also the common mode of both integrators |
 | CLK | in | 128 kHz clock |
 | READY | out | high for one CKL clock when CODE is new |
-| CODE_0 … CODE_15 | out | signed code, CODE = q − q_cal, one step is VREF/4064 (123 uV) |
+| GAIN_OK | out | high from READY of the first gain-corrected code until a brown-out; low if the gain frame was rejected |
+| CODE_0 … CODE_15 | out | signed code, CODE = q − q_cal before the gain frame and round((q − q_cal) K / 2^16) after it, one step is VREF/4064 (123 uV) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Files
@@ -102,10 +105,10 @@ The rule-margin script follows the rules as the datasheet states them. The kit's
 |---|---|
 | analog/ | one hand-written subcircuit a block: ardelt_sc1, ardelt_sc2, ardelt_ota1, ardelt_ota2, ardelt_comp, ardelt_clkgen, ardelt_bias, the first integrator ardelt_integ1 and the top ardelt |
 | layout/ | the script that draws ardelt_integ1 from the kit's PCells, the rule-margin script and the script that renders the layout picture |
-| rtl/ | sequencer, decimator, the d_cosim wrapper and the real-number model of the modulator in SystemVerilog |
+| rtl/ | sequencer, decimator with the gain divider and multiplier, the d_cosim wrapper and the real-number model of the modulator in SystemVerilog |
 | benches/ | ngspice decks; the whole-converter, model, characterisation, noise, crossings, time-step and time-point benches in Python; the logic bench and reset test in SystemVerilog; the crossings and time-step configurations, which CI does not run |
 | flow/ | the OpenROAD flow script of the logic, its design configuration and constraints |
-| ardelt/ | measurements, the ideal loop, the noise weighting, the model's parameter extraction and runner, the spectrum and the attribution of time points to events |
+| ardelt/ | measurements, the ideal loop, the gain calibration's integer arithmetic, the noise weighting, the model's parameter extraction and runner, the spectrum and the attribution of time points to events |
 | tests/ | pytest tests, with their own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (ardelt of kind models, integ1 of kind analog), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossings, the plots and the scripts that make the plots and the datasheet's electrical table |
@@ -122,10 +125,11 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Pyth
 | `make flow` | takes the logic through the kit's OpenROAD flow and times it at the slow and fast corners |
 | `make plots` | redraws the datasheet's plots from build/signoff/ardelt/spec, which a `signoff run` leaves |
 | `make layout` | draws build/ardelt_integ1.gds and prints its rule margins |
+| `make extracted` | extracts the drawn cell through `signoff extract` and writes build/ardelt_integ1_merged.spice, the netlist that the benches simulate, with each device's fingers merged |
 | `make layout_picture` | renders doc/integ1_layout.png from the drawn cell |
 | `make crossings` | runs each block's shortest bench at the four crossing corners and writes doc/crossings.md (14 to 16 minutes of one core in the runs on f27d353 and 7082179) |
 | `make timestep` | the time-step study of the whole-converter deck, 20 clocks past the start of calibration at tt (53 minutes of one core, beside other runs) |
 | `make points` | the accepted time points a clock of the whole-converter deck with the adc bench's solver, by block, by event and by window after the CLK edge, over 20 clocks past the start of calibration at tt (294 s of one core beside three other runs, on 7d130fa) |
-| `make check` | builds the logic and the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make check` | builds the logic, the layout and its merged netlist, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of fbc6ed3 the whole-converter runs, six at once on eight cores with each model replay beside its transistor run, took 57 to 64 minutes (ff 58 and 58, tt 59 and 60, ss 64 and 64), the spec check 3846 s (64 minutes), the faults 357 s, and the whole of `.ci/run` 71 minutes. The same circuit took 52 to 58 minutes a run and 66 minutes in all in the CI run of 483a679. In the CI run of a27bb40, with the earlier clock generator and each replay after its run, the runs took 75 to 82 minutes, the spec check 92 minutes and the whole CI 101 minutes. The runs still miss the plan's 40 minutes and the whole CI the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-point study and its three attempts under Whole-converter bench. The CI run of b321371, with the benches of a5e78f8, did not finish within 120 minutes; the same note has the hand runs that followed and a faster netlist, with each device's fingers merged, that missed the model agreement row.
+`.ci/run` installs the Python packages and the tools' checks and calls `make check`. In the CI run of fbc6ed3 the whole-converter runs, six at once on eight cores with each model replay beside its transistor run, took 57 to 64 minutes (ff 58 and 58, tt 59 and 60, ss 64 and 64), the spec check 3846 s (64 minutes), the faults 357 s, and the whole of `.ci/run` 71 minutes. The same circuit took 52 to 58 minutes a run and 66 minutes in all in the CI run of 483a679. In the CI run of a27bb40, with the earlier clock generator and each replay after its run, the runs took 75 to 82 minutes, the spec check 92 minutes and the whole CI 101 minutes. The runs still miss the plan's 40 minutes and the whole CI the specification's aim of 30 minutes; signoff/pending holds this as ci_time, and the design failures note records the time-point study and its three attempts under Whole-converter bench. The CI run of b321371, with the benches of a5e78f8 (69 minutes), did not finish within 120 minutes; the design failures note has the hand runs that followed and the merged netlist that cut a run by about a third.

@@ -1,6 +1,6 @@
 # Ardelt datasheet
 
-Ardelt is a self-calibrating second-order incremental delta-sigma ADC for the housekeeping channel of a power-management chip, on IHP SG13G2 with the 1.2 V sg13_lv devices. It converts a differential input of ±0.4 V around 0.6 V into a signed 16-bit code 992 times a second. Each conversion resets both integrators, runs 128 cycles of a switched-capacitor loop with a 1-bit quantizer and counts the decisions with a cascade of two counters. At power-up the converter converts its own shorted input once and subtracts that code from every later code.
+Ardelt is a self-calibrating second-order incremental delta-sigma ADC for the housekeeping channel of a power-management chip, on IHP SG13G2 with the 1.2 V sg13_lv devices. It converts a differential input of ±0.4 V around 0.6 V into a signed 16-bit code 992 times a second. Each conversion resets both integrators, runs 128 cycles of a switched-capacitor loop with a 1-bit quantizer and counts the decisions with a cascade of two counters. At power-up the converter converts its own shorted input once and subtracts that code from every later code. After the first code it converts a known pattern of VREF through the same input capacitors once, and scales every later code by the ratio of that frame's code to its ideal value, which makes the converter ratiometric to VREF.
 
 ## Block diagram
 
@@ -15,8 +15,8 @@ Ardelt is a self-calibrating second-order incremental delta-sigma ADC for the ho
  CLK --[ clkgen ]--> PH1 PH1D PH2 PH2D (+ inverses), STROBE                |  logic            |
                  \--> CKL ------------------------------------------------>|  sequencer        |--> CODE[15:0]
  VDD --[ bias: constant-gm, rppd, start-up ]--> IB1 IB2                    |  decimator        |--> READY
-                 \--> BIAS_OK --------------------------------------------->|                   |
-                                   RST, CAL (to sc1, sc2, latch) <---------+-------------------+
+                 \--> BIAS_OK --------------------------------------------->|  gain divider     |--> GAIN_OK
+                   RST (to sc1, sc2, latch), CAL, GCAL, GSEL (to sc1) <----+-------------------+
 ```
 
 The loop is
@@ -35,8 +35,29 @@ and the code is q = c2 + 2 c1 − 4192, where counter 1 counts the ones and coun
 | VREF | in | 0.5 V reference, also the common mode of both integrators; the benches drive it through 1 kΩ |
 | CLK | in | 128 kHz clock |
 | READY | out | high for one CKL clock when CODE is new |
-| CODE_0 … CODE_15 | out | signed two's-complement code, CODE = q − q_cal |
+| GAIN_OK | out | high from READY of the first gain-corrected code until a brown-out; stays low if the gain frame was rejected |
+| CODE_0 … CODE_15 | out | signed two's-complement code, CODE = q − q_cal before the gain frame and round((q − q_cal) K / 2^16) after it |
 | VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Gain calibration
+
+In the gain frame the VINP and VINN switches stay open. In cycles 0, 2, …, 126 the left plates of Cs1 sample VREF on the VINP side and VSS on the VINN side (u = 1), and in the odd cycles they are only shorted together (u = 0). The sample of cycle k has weight 127 − k, so the ideal loop gives q_gain − q_cal = 4096 · 4064 / 8128 = 2048, and a loop whose input step is g times its DAC step gives about 2048 g. The logic works in integers, as the architecture plan, section 8, fixes them:
+
+| step | integer arithmetic |
+|---|---|
+| difference | q_gain − q_cal |
+| window | accepted if \|difference − 2048\| ≤ 128, otherwise K = 65536 and GAIN_OK stays low |
+| gain word | K = floor((2048 · 2^16 + floor(difference / 2)) / difference), 61681 to 69905 |
+| code | CODE = floor(((q − q_cal) · K + 2^15) / 2^16) |
+
+| register | bits | reset | written |
+|---|---|---|---|
+| q_cal (offset) | 16, signed | 0 | at the end of the offset frame |
+| divisor | 12 | 0 | q_gain − q_cal, at the end of an accepted gain frame |
+| K (gain) | 17 | 65536 | one quotient bit a clock for 17 clocks after an accepted gain frame, by restoring division |
+| GAIN_OK | 1 | 0 | with READY of each conversion, high once K is accepted |
+
+The division is done 18 clocks after the gain frame ends, well before the next READY, and the multiplication is combinational, so READY keeps its place at the end of each frame. ardelt/conversion.py holds the same arithmetic in Python, and a test checks it against the RTL bit for bit over the whole window.
 
 ## Operating conditions
 
@@ -58,9 +79,11 @@ and the code is q = c2 + 2 c1 − 4192, where counter 1 counts the ones and coun
 | bias start | until BIAS_OK, at most 200 us from the start of the ramp | start-up current injected, then switched off |
 | settle | 2 clocks of synchroniser and 16 clocks of wait | the supply ramp ends, the amplifiers and their common-mode loops settle |
 | calibration frame | 129 clocks (1.008 ms) | CAL high, the shorted input's code q_cal stored, no READY |
-| conversion frames | 129 clocks each | CODE = q − q_cal, READY high for one clock |
+| first conversion | 129 clocks | CODE = q − q_cal, READY high for one clock |
+| gain frame | 129 clocks | GCAL high, VREF on the input capacitors in the even cycles (GSEL), q_gain stored, no READY; K divided out during the next frame |
+| later conversions | 129 clocks each | CODE = round((q − q_cal) K / 2^16), READY high for one clock, GAIN_OK high from the first of them if K was accepted |
 
-A falling BIAS_OK (brown-out) resets the logic, and the next power-up calibrates again. Inputs beyond ±0.45 V overload the second integrator within a conversion; the next conversion's reset recovers it.
+A falling BIAS_OK (brown-out) resets the logic, clears q_cal, K and GAIN_OK, and the next power-up runs both frames again. The first code comes before the gain frame, so it keeps its time and is offset-corrected only; GAIN_OK tells the host which codes are gain-corrected. Inputs beyond ±0.45 V overload the second integrator within a conversion; the next conversion's reset recovers it.
 
 The first calibrated code came 2.18 to 2.21 ms after the start of the ramp in the CI run of fbc6ed3 (transistors, all six runs).
 
@@ -69,7 +92,7 @@ The first calibrated code came 2.18 to 2.21 ms after the start of the ramp in th
 ## Electrical characteristics
 
 The three sources are:
-- **transistors** in ngspice, with the first integrator as extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads;
+- **transistors** in ngspice, with the first integrator as extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads; the runs below simulated Magic's netlist with a transistor a gate finger, and the benches now merge each device's fingers into one instance;
 - the **model**, rtl/ardelt_model.sv, a real-number model of the loop whose parameters the same bench measures on short block decks at the corner being judged;
 - the **logic** in Icarus, and through the kit's OpenROAD flow.
 

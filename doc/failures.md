@@ -87,9 +87,13 @@ Each entry is a failure met while building the converter, with its cause and the
   | .ci/run to the end of the ardelt configuration | 109 min | 105 min |
 
   Each simulated millisecond after the start-up cost about 20 % more than in the timed runs, and most of the faults' time was the gain-frame bench, which ran its three corners one after the other at 2 ns steps in its fault. The run also failed the calibration-short row (1.57 to 1.70 mV against 0.5 mV), a fault of that bench's reading point and solver settings that the branch mends (0.13 to 0.18 mV in hand runs of `signoff sim` on 9657c5f at tt, ss and ff). `make points` on 868b045 (tt, 20 clocks from the start of the offset frame, beside one other run) gave 621.1 points a clock against 602.5 on 7d130fa, and 375 s against 294 s. The first integrator's gates and plates took 94.5 points a clock against 54.8: NSAMPLE 15.1, the odd-cycle NOR's stack nodes ODDM 12.0 (11.0 of them between edges, where those nodes float), GAIN 11.0, GCAL 7.9 and ODD 6.1. Most of them coincide with the PH1D edges that the run pays for anyway, so the run time grew more than the points. The gain frame stays on the branch until the run time allows it. In that run the gain error after correction was 0.13 % at worst against 0.3 %, and the transfer error 0.71 mV against 2 mV.
-- **The lean gain frame could not be shown to fit CI either.** We rebuilt the gain frame on the branch gain with the reference behind the existing sampling switches: 13 MOS in the first switch network and two kit buffers at the top level, the drawn integrator, the logic and a five-frame bench stopping at 5.30 ms. Paired hand runs of the whole-converter bench (`signoff sim`, ARDELT_STOP = 1.0 ms) at tt on the extracted integrator, on one core each, took 1358 s against 1253 s for this netlist, 8.4 % more; scaled from the timed base runs above, a five-frame run would take about 79 minutes at ss. Its CI run, started on a clean clone of 36779b7, advanced only 0.031 ms of simulated time a minute with six at once, about half the rate of the CI run of 03ae7d3, and was stopped after 28 minutes: this machine ran the unchanged netlist at 0.05 ms a minute beside three to five other runs. The branch's design failures note has the figures; the gain frame stays off main until a CI run shows the gate.
-- **The CI run of b321371 did not finish within its 120 minutes.** Its tree differed from that of a5e78f8, whose CI run passed in 69 minutes, only in two notes, so the machine ran the same benches far slower. Hand runs here that day agree: `signoff sim` of the whole-converter bench on b321371 at tt took 170 s for 16 clocks with two runs at once, where the runs at tt of the CI run of fbc6ed3 averaged about 100 s with six at once. A profile of 10 s of one ss run of the branch gain (perf, merged netlist below) put 69 % of the time in the PSP103 model and its maths, and Magic writes each gate finger as a transistor of its own, so the first integrator's 198 extracted transistors are 95 devices.
-- **Merging the fingers missed the model agreement row.** We merged the fingers of each device of the extracted netlist into one instance of ng fingers with the summed junction areas and perimeters, and let the benches simulate that netlist through signoff's `extracted` key (branch merged-fingers, 45358b5). Paired runs of `signoff sim` on b321371 to 1.0 ms at tt took 115 s against 170 s for 16 clocks after the supply ramp, 32 % less, and the calibration-short bench at 2 ns (tt) read 0.399 mV and 0.252 % against 0.412 mV and 0.237 %, in 262 s against 456 s. Its CI run here (45358b5, clean clone, empty HOME) took about 76 to 85 minutes a whole-converter run, 5071 s for the spec check and 5584 s to the end of the ardelt configuration, but model_agreement read 1.599 mV against 1.5 mV at ff sample 2: the transistors gave 0, 3218 and -3223 where the model gave 0, 3212 and -3210, and the other five runs read 0.37 to 1.11 mV. The nominal bench figures above agree with Magic's netlist; the mismatch samples do not, since each merged device takes one draw where each finger took its own, and every later draw moves with it. The row was met before, so the benches simulate Magic's netlist again and the merge stays on its branch. A first CI run of the merge (959ea78) also ran the model replay at nice 10; the other benches then kept every core, each replay's first characterisation deck stopped at its 600 s limit, and model_agreement had no figure at all.
+- **The first rebuild of the gain frame's switches cost 10 % of a run.** It put VREF and VSS on the left plates of Cs1 through switches of their own in series with PH1D switches, gated the odd-cycle short with a NOR, and opened the inputs with transmission gates in series: 19 MOS in the first switch network and the two kit buffers at the top level, 27 MOS on some 273. We ran the whole-converter deck to 0.6 ms on the schematic first integrator, with and without the gain frame's devices, the two at the same time at ss and at tt, on one core each: 631 s against 565 s at ss and 595 s against 543 s at tt. The runs with the gain frame had no model replay beside them, so the figure is if anything low. The time follows the device count, as the architecture plan (section 8) expects. The reference now sits on the middle nodes behind the existing sampling switches, whose PH1D already times it, and two NMOS in series short the two middle nodes in the odd cycles, so the network gains 13 MOS and the top level 8: 640 s against 604 s at ss and 610 s against 570 s at tt in the same kind of paired runs, 6 to 7 % more. The run now also stops eight clocks after its last READY at ss (5.30 ms) instead of at 5.45 ms.
+- **A whole run on the schematic first integrator stopped with a time step too small at 2.117 ms** (tt, nominal, a hand run with the gain frame's devices in, before the layout had them). ngspice gave no cause. A run of the same netlist with the extracted first integrator passed that point and was stopped by hand at 2.29 ms to free the cores for CI. CI runs only the extracted cell; we have not traced the schematic stop.
+- **The lean gain frame could not be shown to fit CI.** On the branch gain (36779b7: the 13-MOS network, its drawn integrator, the logic and the five-frame bench) we started `.ci/run` on a clean clone with an empty HOME. Its six whole-converter runs advanced 0.125 ms of simulated time every 4 minutes (ss, sample 1, from 0.176 ms at 11 minutes to 0.676 ms at 28 minutes), 0.031 ms a minute, which would take some 170 minutes for 5.30 ms against the bench's 118-minute limit, so we stopped it after 28 minutes. The machine itself ran slower than in earlier CI runs: the same netlist as the CI run of fbc6ed3 (extracted wiring 1420 fF in both) took 1253 s of one core to 1.0 ms at tt beside three to five other runs, 0.05 ms a minute, where the runs of the CI run of 03ae7d3 averaged 0.06 to 0.07 ms a minute with six at once (5.45 ms in 77 to 88 minutes). In that pairing the branch took 1358 s, 8.4 % more, and the schematic first integrator 875 s. ngspice's KLU and Sparse solvers gave 430 s and 426 s on the same 0.3 ms deck, so the linear solver is not where the time goes. Scaled from the timed base runs of the entry above (73.0 to 74.1 minutes at ss for 5.45 ms), 5.30 ms and 8.4 % give about 79 minutes, within the 85 minutes the gain frame needs; that is an estimate, not a timed run, so the gain frame stays off main.
+- **The gain-frame bench reads the odd-cycle offset at its limit.** On the drawn cell of a118000 at tt it gave 0.502 mV against 0.5 mV, with the reference step 0.72 % off a1 times VREF and the ratio to the 0.4 V step 0.018 % off; an earlier draw of the same devices gave 0.487, 0.107 and 0.099 mV at tt, ss and ff. The planted fault with VREF on the VINN side gave 200.2 % on the reference row at tt. The bench steps at 20 ns, as the calibration-short bench does, whose reading scatters by up to 0.2 mV there (First integrator layout), so these offsets are not resolved either. A scratch copy of the deck at 2 ns steps on a118000 gave an odd offset of 0.058 and 0.103 mV, a reference step 0.62 and 0.61 % off and a ratio 0.076 and 0.109 % off at tt and ff, so resolved the offset sits well inside its row and the ratio at ff just over its 0.1 %.
+- **The gain-frame bench's reference level was lost.** Its `meas` results take the names of the time vectors they read, so a reading of VREF at the fourth case's time read at the measured x1 instead, about -0.4 ns. The bench now reads VREF at the first case's start, a vector no `meas` overwrites.
+- **The input steps left up to 36 uV on the input.** The deck stepped the input when its frame count passed a tenth of a reset clock, so the tanh of the next step, a tenth short of its own count, held 4.5e-5 of that step's height on the input through the whole frame: 18 uV at 0 V and 36 uV at +0.4 V, a quarter and a third of a code step. The deck's input sources alone, driven in ngspice by a stand-in for RST, CAL and GCAL, read 0.399963 V through the +0.4 V conversion. Each step now lands a quarter into its reset clock, still in PH2 and long before that clock's PH1 samples the input, and the same check (tests/test_adc_deck.py) holds every frame's input within 1 uV from the middle of its reset clock.
+- **The CI run of b321371 did not finish within its 120 minutes.** Its tree differed from that of a5e78f8, whose CI run passed in 69 minutes, only in two notes, so the machine ran the same benches far slower. Hand runs here that day agree: the whole-converter deck of a5e78f8 at tt took 170 s for 16 clocks with two runs at once, where the CI run of fbc6ed3 averaged about 100 s with six at once. A profile of one run (perf, 10 s at ss) put 69 % of the time in the PSP103 model and its maths, and Magic writes each gate finger as a transistor of its own, so the first integrator's 198 extracted transistors are 95 devices. Fix: `make extracted` merges the fingers of each device into one instance of ng fingers with the summed junction areas and perimeters (layout/merge_fingers.py), and the benches simulate that netlist through signoff's `extracted` key. Paired runs of `signoff sim` to 1.0 ms at tt (a5e78f8, two at once) took 115 s against 170 s for 16 clocks after the supply ramp, 32 % less. The calibration-short bench with a 2 ns maximum step (scratch copies, tt) read 0.399 mV and 0.252 % on the merged netlist against 0.412 mV and 0.237 % on Magic's, in 262 s against 456 s. We also ran the model replay beside each run at nice 10, since with the six replays twelve runs shared eight cores for their first 9 minutes. In the CI run of 959ea78 here the other benches then kept every core, and each replay's first characterisation deck stopped at its 600 s limit, so model_agreement had no figure in any of the six runs. The replay runs at normal priority again.
 - **The first time-point run at ss held only 18 clocks.** Calibration starts at 195 us at ss against 172 us at tt, and a stop at 345 us left fewer than 20 clocks after it. The points bench now stops at 360 us.
 - **The first time-point run stopped reading its raw file.** ngspice's binary raw file lists the logic's output bridge current twice; the reader now keeps repeats as NAME#2, as the ASCII reader does.
 - **Runs were cut off before their codes.** The first limit of 28 minutes a run ended two tt runs at 3.5 ms and 1.3 ms. The limit was then 58 minutes, within the bench's 60. The time-step control of the entries above made the runs take 97 to 114 minutes in the CI run of e9fdb9e, so the limit became 178 minutes, within the bench's 180. With the two solver stages the runs took 75 to 82 minutes in the CI run of f27d353, and the limit is now 118 minutes, within the bench's 120.
@@ -117,9 +121,36 @@ Each entry is a failure met while building the converter, with its cause and the
 - **OTA1's unity-gain frequency in PH2 is under the plan's 1 MHz at 85 °C**: 0.92, 0.86 and 0.91 MHz at tt, ss and ff in the CI run of 483a679, 1 to 2 % lower than with the 110 um nulling resistors (0.94, 0.88 and 0.92 MHz in hand runs of the integ1 configuration), which were already under 1 MHz there. The budget stands for settling a 0.3 V step to 0.1 % in 3.5 us; hand runs of the extracted cell's PH2 step (scratch decks from the ota1 bench's runs on 7d130fa, not a bench of the project) settled in 1.07 to 1.34 us at ss and 0.73 to 1.20 us at tt. The bandwidth is open in signoff/pending.
 - **The transfer error at ff rose from 4.21 mV to 4.82 mV** (CI runs of a27bb40 and 483a679), with the +0.4 V code from 3218 and 3217 to 3212 and 3213. The calibration-short bench, whose pulse phases carry the OTA1 change but not the clock generator's, moved its one-cycle input gain at ff by 0.01 % (0.183 % to 0.193 %), so the loss follows the RC clock generator's slower phase edges. We have not traced it further; the row keeps 5.18 mV of margin against 10 mV.
 - **A fault's layout build failed beside another.** The kit's PCell library preprocesses its code into a file of fixed name in the temporary folder and deletes it after loading, so two `make layout` runs at once, as signoff's fault copies run them, removed each other's file (FileNotFoundError for via_stack_code_pre.py, in a CI run of the model's first commit, which was not kept in the history). `make layout` now gives KLayout a temporary folder of its own.
+- **The first draw of the gain frame grew the cell to 241.4 x 271.9 um and moved couplings of the signal path.** With the input and reference switches beside the sampling switches and the GCAL and GSEL inverters in the gates rows, the gates and switch channels grew by 12.5 um. Every row above them rose, so the spine trunks grew, the array channels that reach the spine changed for FBP/FBN, RPP/RPN and LSP/LSN, and XN to VSS fell by 1.1 fF, RPN to XN rose by 1.0 fF and RPP to VSS by 2.0 fF. The gain frame's switches and both inverters now sit at the far end of the switch rows, and their nets take empty tracks of the input pairs, which end before it. The cell is 241.4 x 259.4 um again, the array channels that reach the spine are as before, and against the cell without the gain frame no coupling among XP/XN, RPP/RPN and FBP/FBN moved by more than 0.04 fF, and LSP to LSN by 0.28 fF (`signoff run signoff/integ1.toml --only drc,lvs,pex`).
+- **In the first draw the PH1 and reset trunks ran beside input nets.** PH1 coupled 4.5 fF onto VMN and the reset 6.0 fF onto VINN, against 0.10 fF onto VMP and 0.03 fF onto VINP. The input nets come through 50 kohm, so an edge at the end of PH1 moves one plate's source while the plates are sampled. Input trunks now keep 3 um from every trunk that switches on a phase edge, and the gain frame keeps 5 um from the DAC switches: at 2 um the reset still coupled 0.38 fF onto VINP, VMP and LSP against 0.09 fF onto VINN, VMN, VMO and LSN. PH1 now couples 0.26 fF onto VINP, VMP and LSP against 0.10 fF onto VINN, VMN, VMO and LSN, and the reset 0.10 fF against 0.09 fF.
+- **The calibration_short bench does not resolve its row, and the gain frame takes the row over its limit at ff.** At the bench's 20 ns maximum step the figure moves by up to 0.2 mV when the extracted netlist changes in ways that do nothing electrically: on this cell at tt it read 0.60 mV, 0.40 mV with 5 fF added between VDD and VSS, and 0.57 mV with 3 fF between VREF and VDD. reltol = 1e-5 did not settle it (0.47, 0.27 and 0.40 mV). With a 2 ns maximum step it settles (0.37 and 0.38 mV for the first two, 0.51 and 0.52 mV for two runs at ff) and takes 6.5 to 10 minutes of one core a corner instead of 2.3. Scratch copies of the bench's deck with that step, not a bench of the project, gave:
+
+  | cell | tt | ss | ff |
+  |---|---|---|---|
+  | before the gain frame (a5e78f8), 2 ns step | 0.41 mV | 0.33 mV | 0.41 mV |
+  | with the gain frame, 2 ns step | 0.37 mV | 0.29 mV | 0.51 mV |
+  | before the gain frame (a5e78f8), bench as it is | 0.064 mV | 0.026 mV | 0.142 mV |
+  | with the gain frame, bench as it is | 0.60 mV | 0.0002 mV | 0.42 mV |
+
+  The rise at ff comes with the gain frame's devices, not its wiring: with every coupling of VINP, VINN, VMP, VMN, VMO and the four gate nets taken out of the extracted netlist, ff still gave 0.51 mV, and with those couplings averaged between P and N 0.49 mV. Averaging instead every P/N coupling onto XP/XN, RPP/RPN and FBP/FBN gave 0.08 mV, so the row still rests on the summing-node asymmetries listed above, which the gain frame's devices now excite more. The bench still steps at 20 ns, where this cell reads over the limit at tt; the layout of the summing nodes is unchanged.
 
 ## Block benches
 
+- **The gain frame's devices raised the calibration-short error at ff.** With a 2 ns maximum step (scratch copies of the bench on the merged netlist of the branch) the cell read 0.382 mV at tt and 0.450 mV at ff, where main's cell read 0.41 mV at both. VMP carried the VREF switch's PMOS junction and VMN had nothing in its place, so the sampling switches' charge split differently on the two sides; the calibration short samples both left plates from VMN and no longer matched a zero-input cycle. Fix: a dummy of that PMOS on VMN, held off (XMref2d), drawn beside the VINN disconnect switch. At 2 ns the cell then read 0.361 mV at tt and 0.263 mV at ff, with the one-cycle input gain error at 0.104 % and 0.019 % against 0.248 % and 0.142 %. The gain-frame bench at 2 ns and ff read 0.517 %, 0.160 mV and 0.024 % for reference, odd offset and ratio, against 0.627 %, 0.082 mV and 0.097 % without the dummy. `signoff run signoff/integ1.toml -j 1` passed with it: DRC 0, LVS matched, OTA1's extracted margin 64.93° at worst and 1553.3 fF of wiring.
+
+  With the dummy, scratch copies of the two benches at 2 ns read, and the benches as they are (20 ns) read under `signoff sim` on 6256443:
+
+  | figure | tt | ss | ff | limit |
+  |---|---|---|---|---|
+  | calibration short, 2 ns | 0.361 mV | 0.324 mV | 0.263 mV | 0.5 mV |
+  | calibration short, 20 ns | 0.071 mV | 0.015 mV | 0.272 mV | 0.5 mV |
+  | gain-frame reference, 2 ns | 0.467 % | 0.440 % | 0.517 % | 1 % |
+  | gain-frame odd offset, 2 ns | 0.042 mV | 0.041 mV | 0.160 mV | 0.5 mV |
+  | gain-frame odd offset, 20 ns | 0.021 mV | 0.437 mV | 0.149 mV | 0.5 mV |
+  | gain-frame ratio, 2 ns | 0.037 % | 0.041 % | 0.024 % | 0.1 % |
+
+  The 20 ns odd offset at ss sits within 0.07 mV of its limit where the resolved figure is a tenth of it, so the gain-frame bench needs the finer step before it gates CI; at 2 ns it takes about 400 s of one core a corner against 150 s.
+- **Breakpoints over the measured cycles did not stand in for the 2 ns step.** A 2 ns triangle source from half a clock before the gain-frame bench's measured cycles, which only forces time points there, read 0.349 mV odd offset, 0.687 % reference and 0.011 % ratio at tt (a scratch copy under `signoff sim`, merged netlist, before the dummy), against 0.045 mV, 0.625 % and 0.080 % with a 2 ns maximum step throughout, in 148 s against 530 s. The settling clocks at 20 ns set part of the error, so the bench needs the finer step over its whole run.
 - **The calibration-short bench does not resolve its row at its 20 ns maximum step.** Changes of the extracted netlist that do nothing electrically move the figure by up to 0.2 mV there: on the branch gain's drawn cell at tt it read 0.60 mV, 0.40 mV with 5 fF added between VDD and VSS and 0.57 mV with 3 fF between VREF and VDD, and reltol = 1e-5 did not settle it. With a 2 ns maximum step it settles, at 6.5 to 10 minutes of one core a corner instead of 2.3, and the drawn cell of main then reads 0.41, 0.33 and 0.41 mV at tt, ss and ff against the 0.064, 0.026 and 0.142 mV of the bench as it is (hand runs of scratch copies of the deck). The row stays met, with about 0.1 mV of margin where CI's readings suggested 0.36. Averaging every P/N coupling onto XP/XN, RPP/RPN and FBP/FBN takes it to about 0.08 mV, so the summing-node asymmetries above set it. The bench still steps at 20 ns.
 - **The clock bench gave no figures under signoff.** Its supply-current window ended after the last time point, which signoff refuses. The transient now runs to 33 us.
 - **The unresolved-comparison bench gave no figures under signoff.** Its crossing measures find nothing when D does not move, which is the expected case, and signoff voids a run on a failed measure. The bench lists them in may_fail.

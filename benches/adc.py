@@ -28,11 +28,12 @@ STEP = 10e-9
 class Solver:
     """Time-step settings: one set through the supply ramp, another from SWITCH to the end."""
 
-    def __init__(self, ramp, run, switch=120e-6, maxstep=1e-6):
+    def __init__(self, ramp, run, switch=120e-6, maxstep=1e-6, trtol=1):
         self.ramp = ramp
         self.run = run
         self.switch = switch
         self.maxstep = maxstep
+        self.trtol = trtol
 
 
 # Gear with tight charge control through the supply ramp, where looser settings stopped, then
@@ -99,8 +100,10 @@ Aready [ready] [ready_monitor] ready_bridge
 .tran {step} {stop} {start} {maxstep}
 
 .control
-* trtol 1, the XSPICE default, stated: at 7 the Newton iterations left the rails at most clock edges
-set xtrtol=1
+* ngspice sets trtol to 1 in a deck with XSPICE devices unless xtrtol is set. At 7 the Newton
+* iterations left the rails at most clock edges, and with 7 after the ramp three of six whole runs
+* stopped with a time step too small.
+set xtrtol={trtol}
 save {saved}
 stop when time > {switch}
 run
@@ -146,7 +149,7 @@ def write_deck(environment, folder, stop=STOP, solver=SOLVER, states=False, name
         rate=1 / PERIOD, calibration=CALIBRATION_INPUT, gain=GAIN_INPUT, first=INPUTS[0],
         second=INPUTS[1], third=INPUTS[2], codes=" ".join(CODE_NODES), logic=" ".join(LOGIC_NODES),
         step=STEP, stop=stop, maxstep=solver.maxstep, ramp_solver=solver.ramp,
-        run_solver=solver.run, switch=solver.switch, saved=saved, start=start,
+        run_solver=solver.run, trtol=solver.trtol, switch=solver.switch, saved=saved, start=start,
         state_print=state_print)
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)

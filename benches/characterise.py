@@ -106,9 +106,19 @@ write {raw} x
 .end
 """
 
+# MISMATCH DRAWS
+# ngspice draws each device's mismatch in netlist order. In the whole converter the clock driver,
+# the clock generator and the bias come before the first integrator, so here they stand before it
+# too, unpowered where the deck has no use for them, and the first integrator and its load take
+# the draws that they have in the adc bench. The second integrator and the comparator take other
+# draws; their errors scale only the bounded residual of a conversion.
+BIAS_DRAWS = "Xbiasdraws 0 0 0 0 0 ardelt_bias\n"
+CLOCK_DRAWS = ("Xclockdriverdraws 0 0 0 0 sg13g2_inv_1\n"
+               "Xclocksdraws 0 0 0 0 0 0 0 0 0 0 0 0 0 ardelt_clkgen\n")
+
 FIRST_CIRCUIT = """* FIRST INTEGRATOR WITH ITS NEXT STAGE
 Vcal cal 0 0
-Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db cal 0 0 rst vdd 0 ardelt_integ1
+""" + BIAS_DRAWS + """Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db cal 0 0 rst vdd 0 ardelt_integ1
 Xload outp outn vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db rst vdd 0 ardelt_sc2
 """
 
@@ -134,7 +144,7 @@ Iib2 ib2 0 100n
 
 """ + noise_bench.HELD_PHASE + """
 * FIRST INTEGRATOR
-Vsourcep sourcep 0 0.6
+""" + CLOCK_DRAWS + BIAS_DRAWS + """Vsourcep sourcep 0 0.6
 Vsourcen sourcen 0 0.6
 Rsourcep sourcep vinp 50k
 Rsourcen sourcen vinn 50k

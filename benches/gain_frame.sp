@@ -53,7 +53,7 @@ Xdut vinp vinn vref outp outn outp outn ib cm cm ph1 ph1b ph1d ph1db ph2 ph2b ph
 Xload outp outn vref vref vref vref vref ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db d db rst vdd 0 ardelt_sc2
 
 .option method=gear reltol=1e-4
-.tran 1n {24*period} 0 20n
+.tran 1n {24*period} 0 2n
 
 .control
 run

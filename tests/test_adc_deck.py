@@ -59,3 +59,13 @@ def test_input_follows_the_five_frames(tmp_path):
         # from the middle of the reset clock, where its PH1 starts, to the frame's last cycle
         for cycle in (0.5, 64, 128.5):
             assert figures[f"frame{frame}_{int(2 * cycle)}"] == pytest.approx(applied, abs=1e-6)
+
+
+
+def test_trtol_follows_the_solver(tmp_path):
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"}
+    control = adc.write_deck(environment, tmp_path).read_text().split(".control")[1].splitlines()
+    assert control.index("set xtrtol=1") < control.index("run") < control.index("resume")
+    solver = adc.Solver(adc.SOLVER.ramp, adc.SOLVER.run, trtol=3)
+    deck = adc.write_deck(environment, tmp_path, solver=solver).read_text()
+    assert "set xtrtol=3" in deck and "set xtrtol=1" not in deck

@@ -90,7 +90,8 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The lean gain frame could not be shown to fit CI either.** We rebuilt the gain frame on the branch gain with the reference behind the existing sampling switches: 13 MOS in the first switch network and two kit buffers at the top level, the drawn integrator, the logic and a five-frame bench stopping at 5.30 ms. Paired hand runs of the whole-converter bench (`signoff sim`, ARDELT_STOP = 1.0 ms) at tt on the extracted integrator, on one core each, took 1358 s against 1253 s for this netlist, 8.4 % more; scaled from the timed base runs above, a five-frame run would take about 79 minutes at ss. Its CI run, started on a clean clone of 36779b7, advanced only 0.031 ms of simulated time a minute with six at once, about half the rate of the CI run of 03ae7d3, and was stopped after 28 minutes: this machine ran the unchanged netlist at 0.05 ms a minute beside three to five other runs. The branch's design failures note has the figures; the gain frame stays off main until a CI run shows the gate.
 - **The CI run of b321371 did not finish within its 120 minutes.** Its tree differed from that of a5e78f8, whose CI run passed in 69 minutes, only in two notes, so the machine ran the same benches far slower. Hand runs here that day agree: `signoff sim` of the whole-converter bench on b321371 at tt took 170 s for 16 clocks with two runs at once, where the runs at tt of the CI run of fbc6ed3 averaged about 100 s with six at once. A profile of 10 s of one ss run of the branch gain (perf, merged netlist below) put 69 % of the time in the PSP103 model and its maths, and Magic writes each gate finger as a transistor of its own, so the first integrator's 198 extracted transistors are 95 devices.
 - **Merging the fingers missed the model agreement row.** We merged the fingers of each device of the extracted netlist into one instance of ng fingers with the summed junction areas and perimeters, and let the benches simulate that netlist through signoff's `extracted` key (branch merged-fingers, 45358b5). Paired runs of `signoff sim` on b321371 to 1.0 ms at tt took 115 s against 170 s for 16 clocks after the supply ramp, 32 % less, and the calibration-short bench at 2 ns (tt) read 0.399 mV and 0.252 % against 0.412 mV and 0.237 %, in 262 s against 456 s. Its CI run here (45358b5, clean clone, empty HOME) took about 76 to 85 minutes a whole-converter run, 5071 s for the spec check and 5584 s to the end of the ardelt configuration, but model_agreement read 1.599 mV against 1.5 mV at ff sample 2: the transistors gave 0, 3218 and -3223 where the model gave 0, 3212 and -3210, and the other five runs read 0.37 to 1.11 mV. The nominal bench figures above agree with Magic's netlist; the mismatch samples do not, since each merged device takes one draw where each finger took its own, and every later draw moves with it. The row was met before, so the benches went back to Magic's netlist, until we found that the model's characterisation took other mismatch draws than the transistor run (Real-number model, below); with that mended they simulate the merged netlist again. A first CI run of the merge (959ea78) also ran the model replay at nice 10; the other benches then kept every core, each replay's first characterisation deck stopped at its 600 s limit, and model_agreement had no figure at all.
-- **trtol 7 stopped three of six whole runs.** ngspice sets trtol to 1 in a deck with XSPICE devices, which the bench has stated since the time-step study above, and that study's stops came with the earlier clock generator. On the deck of 86ee482 at tt (nominal, to 0.36 ms, six runs at once on one core each) a run took 332 s at trtol 1 and 247 s at 4 on Magic's netlist, and 255, 216, 176 and 131 s at 1, 2, 4 and 7 on the merged netlist. Over 20 clocks from the start of the offset frame no decision changed, and x1 and x2 stayed within 0.6 mV and 1.7 mV of the run at trtol 1 on Magic's netlist. With trtol 7 from the end of the ramp, three of the six whole runs (`signoff sim` at tt, ss and ff on both samples, Magic's netlist) stopped with a time step too small: tt sample 2 at 207.1 us, ss sample 1 at 308.6 us and ss sample 2 at 164.1 us. The bench keeps trtol 1, and `make timestep` carries trtol 2, 4 and 7 as variants.
+- **The CI run of 86ee482 did not finish within its 120 minutes either.** Its benches were again those of a5e78f8 on Magic's netlist; the run printed the ardelt configuration's spec rows and was cut off in its faults, by what `issues ci` shows of it. The merged netlist and the matched draws below brought the CI run of 3a8f4eb here to 82 minutes.
+- **trtol 7 stopped three of six whole runs.** ngspice sets trtol to 1 in a deck with XSPICE devices, which the bench has stated since the time-step study above, and that study's stops came with the earlier clock generator. On the deck of 86ee482 at tt (nominal, to 0.36 ms, six runs at once on one core each) a run took 332 s at trtol 1 and 247 s at 4 on Magic's netlist, and 255, 216, 176 and 131 s at 1, 2, 4 and 7 on the merged netlist. Over 20 clocks from the start of the offset frame no decision changed, and x1 and x2 stayed within 0.6 mV and 1.7 mV of the run at trtol 1 on Magic's netlist. With trtol 7 from the end of the ramp, three of the six whole runs (`signoff sim` at tt, ss and ff on both samples, Magic's netlist) stopped with a time step too small: tt sample 2 at 207.1 us, ss sample 1 at 308.6 us and ss sample 2 at 164.1 us. These were hand runs of the adc bench's deck with `set xtrtol` changed, not runs of `make timestep`. The bench keeps trtol 1.
 - **The five-frame run of the gain frame stopped at ff sample 2.** With the merged netlist and the characterisation's draws matched, we timed the gain frame of the branch gain again (a8b8669, with the gain-frame bench at a 2 ns maximum step): six runs of its five-frame deck at ss at once, each with its replay, took 87 to 102 s for 16 clocks once the replays had ended and 113 to 126 s while they ran, about 69 minutes for the 5.30 ms of a run. The gain-frame bench at tt read 0.467 % on the reference row, 0.042 mV on the odd-cycle offset and 0.037 % on the ratio (`signoff sim`, 2 ns). Its CI run here (80ec7d5, clean clone, empty HOME) advanced 105 to 141 s for 16 clocks at ss beside the other benches, about 80 minutes for a whole run against the 85 minutes the gain frame needs, and its ff sample 2 run stopped with a time step too small at 898.5 us, in the offset frame, 40 ns after a CLK edge. We stopped that CI run after 23 minutes. A rerun of the same deck alone, with every node saved from 897 us, passed that point (21 minutes of one core), so the stop is not traced. The gain frame stays off main.
 - **The first time-point run at ss held only 18 clocks.** Calibration starts at 195 us at ss against 172 us at tt, and a stop at 345 us left fewer than 20 clocks after it. The points bench now stops at 360 us.
 - **The first time-point run stopped reading its raw file.** ngspice's binary raw file lists the logic's output bridge current twice; the reader now keeps repeats as NAME#2, as the ASCII reader does.
@@ -154,6 +155,7 @@ Each entry is a failure met while building the converter, with its cause and the
 
   The pulse-source decks also gave a different input step with D = 1 and D = 0 (0.3324 and 0.3314 at tt), which the clock generator's phases removed. The decision sequences left 0.22 mV rms of each step unexplained; a term in the previous decision, -0.24 mV a step, took it to 0.03 mV at tt, but in the loop it averages into the DAC step. With the clock generator, Gear at reltol 1e-4 stopped with a time step too small at tt, so the deck takes the whole-converter bench's settings through its ramp (reltol 1e-3, chgtol 1e-16); at ss it still stopped until the supply ramped from zero, as in the clock bench. The bench now uses the last row. With each corner's parameters at zero mismatch the model read 0, 3220 and -3220 at tt, 0, 3221 and -3221 at ss, and 0, 3212 and -3215 at ff, at most 0.86 mV from the transistor codes of f27d353 (ff, sample 1). The remaining 0.16 % at ff is not traced.
 - **The model's characterisation took other mismatch draws than the whole converter.** ngspice draws each device's mismatch (w, l, delvto and factuo of every sg13_lv instance) in netlist order as it expands a deck. The whole-converter deck holds the clock driver, the clock generator and the bias before the first integrator; the first integrator's characterisation deck held the clock driver and the clock generator only, so its integrator took the bias's draws onward. At ff sample 2 on the merged netlist, `print` of the delvto of the integrator's first two devices gave -0.28 mV and -28.7 mV in the whole-converter deck and 0.21 mV and -19.8 mV in the characterisation deck. The replay so modelled another sample than the transistor run, and the model agreement row measured part of the mismatch spread. Fix: the first integrator's step deck and its amplifier's gain deck hold the blocks that come before it in the whole converter, unpowered where the deck has no use for them, so the integrator and its load take the same draws; with them the delvto values above came out equal, and tests/test_characterise_draws.py checks the order of the blocks in both decks. A replay of ff sample 2 on the merged netlist of fa65388 (a hand run of the adc bench's replay, 266 s of one core) then gave 0, 3218 and -3216 against the transistors' 0, 3218 and -3223 of the CI run of 45358b5, 0.86 mV where the replay there read 1.599 mV. In the CI run of 3a8f4eb here the row read 0.25 to 0.86 mV over the six runs, the worst at ff on both samples. The second integrator and the comparator still take other draws; their errors scale only the bounded residual of a conversion.
+- **The model bench stopped on a cell it did not list.** Once the characterisation decks held the bias block for its draws, the model bench, whose cell list did not name ardelt_bias, found no such subcircuit in its netlist at any corner (CI run of fa65388 here), so sndr_model had no figure and the reference_unit_missing fault could catch nothing. The model bench now lists ardelt_bias, and the CI run of 3a8f4eb passed both.
 - **The SNDR stretch of 70 dB was missed: 68.12 dB at ff**, 68.94 dB at tt and 69.37 dB at ss (model bench, CI run of 11225b7). The plan keeps Cs1 at 250 fF and shows by analysis that 128 cycles of this loop leave little above 70 dB. Three hand runs of the model with the ff parameters that the model bench printed in that run, at seeds 1, 2 and 3:
   - Cs1 doubled, so the sampled kT/C noise falls by √2: 68.50, 68.46 and 68.38 dB.
   - Cs1 doubled and the amplifier noise halved: 69.74, 69.88 and 69.83 dB.

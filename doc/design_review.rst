@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan side by side and working concrete cases by hand. A second reading of the plan and the specification added two cases on the benches. No circuit was simulated in either review. Every fix below is in the design, and no limit was eased.
+The plan was reviewed before design work by reading the specification and the plan side by side and working concrete cases by hand. A second reading of the plan and the specification added two cases on the benches. No circuit was simulated in either review. Case 13 came later, from a transistor run. Every fix below is in the design, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,8 @@ The plan was reviewed before design work by reading the specification and the pl
      - medium
      - The OTA decks include the reset state and the phase-margin figures take the worst of PH1, PH2 and reset. The reset switches close only in PH1 in this design, so the reset state is PH1 with Ci shorted.
      - ota1 and ota2 benches, rows ota1_phase_margin and ota2_phase_margin
+   * - 13
+     - A supply ramp slower than 100 us can start the calibration frame before the supply settles.
+     - medium
+     - None; the datasheet allows a 100 us ramp.
+     - hand run with a 1 ms ramp at tt: residual_offset failed

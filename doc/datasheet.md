@@ -42,7 +42,7 @@ and the code is q = c2 + 2 c1 − 4192, where counter 1 counts the ones and coun
 
 | condition | value |
 |---|---|
-| supply VDD | 1.08 V to 1.32 V, rising from zero in 100 us or more |
+| supply VDD | 1.08 V to 1.32 V, rising from zero in 100 us |
 | temperature | −40 °C to 85 °C |
 | process corners judged | tt (1.2 V, 27 °C); ss with worst-case resistors and capacitors (1.08 V, −40 °C); ff with best-case passives (1.32 V, 85 °C) |
 | reference VREF | 0.5 V |
@@ -60,7 +60,9 @@ and the code is q = c2 + 2 c1 − 4192, where counter 1 counts the ones and coun
 | calibration frame | 129 clocks (1.008 ms) | CAL high, the shorted input's code q_cal stored, no READY |
 | conversion frames | 129 clocks each | CODE = q − q_cal, READY high for one clock |
 
-A falling BIAS_OK (brown-out) resets the logic, and the next power-up calibrates again. Inputs beyond ±0.45 V overload the second integrator within a conversion; the next conversion's reset recovers it.
+A slower ramp can start the calibration frame before the supply has settled; with a 1 ms ramp the residual offset fails its limit (a hand run of the whole converter on transistors, first integrator extracted and the other blocks as schematics, at tt, 1.2 V, 27 °C, mismatch sample 1).
+
+A falling BIAS_OK (brown-out) resets the logic, and the next power-up calibrates again. The residual offset holds at the supply and temperature of the power-up calibration; a later change of either is not corrected until the next power-up. Inputs beyond ±0.45 V overload the second integrator within a conversion; the next conversion's reset recovers it.
 
 The first calibrated code came 2.18 to 2.21 ms after the start of the ramp in the CI run of 3a8f4eb here (transistors, all six runs).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan side by side and working concrete cases by hand. A second reading of the plan and the specification added two cases on the benches. No circuit was simulated in either review. Case 13 came later, from a transistor run. Every fix below is in the design, and no limit was eased.
+The plan was reviewed before design work by reading the specification and the plan side by side and working concrete cases by hand. A second reading of the plan and the specification added two cases on the benches. No circuit was simulated in either review. Case 13 came later, from a transistor run. Every fix below is in the design, cases 5 and 13 have none, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -76,4 +76,4 @@ The plan was reviewed before design work by reading the specification and the pl
      - A supply ramp slower than 100 us can start the calibration frame before the supply settles.
      - medium
      - None; the datasheet allows a 100 us ramp.
-     - hand run with a 1 ms ramp at tt: residual_offset failed
+     - hand run on transistors, 1 ms ramp, tt, sample 1: residual_offset failed
